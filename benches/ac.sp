@@ -1,0 +1,40 @@
+wakeamp gain referred to the loop EMF
+.include cells/wakeamp.spice
+.include benches/fixture.spice
+
+* Supply, enable high in DC and rising at 5 us in the seeding transient
+xsupply vdd bench_supply level={vdd}
+venable en_source 0 dc {vdd} pwl(0 0 5u 0 5.01u {vdd})
+renable en_source en 1k
+
+* Dummy loop with calibration injection
+xdut vdd 0 en inp inn outp outn wakeamp
+rloop inp loop_middle 1
+lloop loop_middle inn 1m
+xcalibration inp inn cal_p cal_n bench_calibration
+vcal cal_p cal_n dc 0 ac 1
+
+* Modulator loads
+xload outp outn bench_load
+
+
+* Seed the operating point from a first solution
+.include benches/guess_top.spice
+
+.control
+set num_threads=1
+op
+let offset_mv = 1000*(v(outp) - v(outn))
+print offset_mv
+
+* Refer the output to the EMF, Vcal w La / Rcal
+ac dec 40 100 200k
+let emf = 2*pi*frequency*1e-3/10e3
+let gain = (v(outp) - v(outn))/emf
+let gain_db = db(gain)
+meas ac gain_10k_db find gain_db at=10e3
+set wr_singlescale
+set wr_vecnames
+wrdata ac.dat gain
+.endc
+.end

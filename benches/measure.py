@@ -1,0 +1,675 @@
+"""Bench measurements for wakeamp."""
+
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+
+POINTS_PER_PERIOD = 1024
+MIN_SAMPLES_PER_PERIOD_WAKE = 20
+MIN_SAMPLES_PER_PERIOD_HD3 = 60
+SETTLED_TAIL_FRACTION = 0.05
+
+OVERVIEW = """\
+You run this script after an ngspice bench, from the project's root, as
+`python3 benches/measure.py SUBCOMMAND FILE [options]`. It reads a file that
+the deck wrote with `wrdata` and prints each figure as a line "name = number"
+on standard output. Progress goes to standard error. A relative FILE is taken
+inside the folder named by the environment variable SIGNOFF_DIR, or inside the
+current folder when SIGNOFF_DIR is not set.
+
+Every deck must `set wr_vecnames` before `wrdata`, so that the first line
+names the columns. Both layouts of ngspice 45 are read, with or without
+`set wr_singlescale`. A transient vector takes one column and an AC vector
+takes two, its real and imaginary parts under the same name. A vector name
+must hold no spaces, so write `v(outp)-v(outn)` rather than
+`v(outp) - v(outn)`, or give the expression a name with `let`.
+
+The script exits with status 1 and a message on standard error when the file
+is missing, empty or garbled, or when a figure cannot be decided.
+"""
+
+OUTPUT_SELECTION = """\
+The file holds the differential output in one of two ways. Either it holds a
+single vector, such as `v(outp)-v(outn)`, or it holds the two sides as
+`v(outp)` and `v(outn)` (other names with --positive and --negative), and
+the script takes their difference. With --vector NAME you pick one vector of
+a file that holds several.
+"""
+
+
+class MeasurementError(Exception):
+    pass
+
+
+def fail(message):
+    raise MeasurementError(message)
+
+
+def progress(message):
+    print(f"measure: {message}", file=sys.stderr)
+
+
+def report(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+class Record:
+    def __init__(self, path, scale_name, scale, vectors):
+        self.path = path
+        self.scale_name = scale_name
+        self.scale = scale
+        self.vectors = vectors
+
+    def names(self):
+        return ", ".join(self.vectors) or "none"
+
+    def find(self, name):
+        for vector_name, values in self.vectors.items():
+            if vector_name.lower() == name.lower():
+                return values
+        return None
+
+
+def resolve_data_path(name):
+    folder = os.environ.get("SIGNOFF_DIR")
+    if os.path.isabs(name) or not folder:
+        return name
+    if not os.path.isdir(folder):
+        fail(f"SIGNOFF_DIR names {folder}, which is not a folder")
+    return os.path.join(folder, name)
+
+
+def is_number(token):
+    try:
+        float(token)
+    except ValueError:
+        return False
+    return True
+
+
+def parse_number(token, path, line_number):
+    try:
+        value = float(token)
+    except ValueError:
+        fail(f"{path} line {line_number}: '{token}' is not a number")
+    if not math.isfinite(value):
+        fail(f"{path} line {line_number}: the value {token} is not finite")
+    return value
+
+
+def read_table(path):
+    if not os.path.exists(path):
+        fail(f"{path} does not exist")
+    with open(path, encoding="ascii", errors="replace") as handle:
+        lines = [(number, line.split()) for number, line in enumerate(handle, 1)]
+    lines = [(number, tokens) for number, tokens in lines if tokens]
+    if not lines:
+        fail(f"{path} is empty")
+
+    header = lines[0][1]
+    if is_number(header[0]):
+        fail(f"{path} has no header line naming the vectors; "
+             "set wr_vecnames before wrdata")
+
+    rows = []
+    for number, tokens in lines[1:]:
+        if len(tokens) != len(header):
+            fail(f"{path} line {number} has {len(tokens)} columns but the header "
+                 f"names {len(header)}; a vector name with spaces in it also "
+                 "causes this")
+        rows.append([parse_number(token, path, number) for token in tokens])
+    if len(rows) < 2:
+        fail(f"{path} holds {len(rows)} data rows, too few points")
+    return header, np.array(rows)
+
+
+def read_wrdata(name, analysis):
+    """Read a wrdata file of a transient ("tran") or an AC analysis ("ac")."""
+    path = resolve_data_path(name)
+    header, table = read_table(path)
+    scale_name = header[0].lower()
+    expected_scale = {"tran": "time", "ac": "frequency"}[analysis]
+    if scale_name != expected_scale:
+        fail(f"{path} has '{header[0]}' as its first column, expected "
+             f"'{expected_scale}' from a {analysis} analysis")
+
+    # Split columns into vectors
+    scale = table[:, 0]
+    vectors = {}
+    column = 1
+    while column < len(header):
+        name = header[column]
+        if name.lower() == scale_name:
+            if not np.array_equal(table[:, column], scale):
+                fail(f"{path} column {column + 1} repeats the scale with other values")
+            column += 1
+            continue
+        if analysis == "ac":
+            if column + 1 >= len(header) or header[column + 1] != name:
+                fail(f"{path}: vector {name} has no imaginary column; "
+                     "AC data must hold complex vectors")
+            values = table[:, column] + 1j * table[:, column + 1]
+            column += 2
+        else:
+            values = table[:, column]
+            column += 1
+        if name in vectors:
+            fail(f"{path} holds vector {name} twice; AC data given as a transient?")
+        vectors[name] = values
+    if not vectors:
+        fail(f"{path} holds no vector besides its scale")
+
+    # Check the scale
+    steps = np.diff(scale)
+    if np.any(steps < 0):
+        line = int(np.argmax(steps < 0)) + 3
+        fail(f"{path}: {scale_name} goes backwards at data line {line}; "
+             "the file seems to hold more than one sweep")
+    if analysis == "ac":
+        if scale[0] <= 0 or np.any(steps == 0):
+            fail(f"{path}: the frequencies must be positive and rising")
+    if scale[-1] <= scale[0]:
+        fail(f"{path}: the {scale_name} span is empty")
+
+    progress(f"read {len(scale)} points of {', '.join(vectors)} from {path}")
+    return Record(path, scale_name, scale, vectors)
+
+
+def differential_output(record, vector=None, positive="outp", negative="outn"):
+    if vector:
+        values = record.find(vector)
+        if values is None:
+            fail(f"{record.path} has no vector {vector}; it holds {record.names()}")
+        return values
+
+    positive_values = record.find(positive)
+    if positive_values is None:
+        positive_values = record.find(f"v({positive})")
+    negative_values = record.find(negative)
+    if negative_values is None:
+        negative_values = record.find(f"v({negative})")
+    if positive_values is not None and negative_values is not None:
+        progress(f"taking the difference of {positive} and {negative}")
+        return positive_values - negative_values
+
+    if len(record.vectors) == 1:
+        return next(iter(record.vectors.values()))
+    fail(f"{record.path} holds {record.names()}; expected one vector or the pair "
+         f"v({positive}) and v({negative}), or name one with --vector")
+
+
+def single_vector(record, vector=None):
+    if vector:
+        values = record.find(vector)
+        if values is None:
+            fail(f"{record.path} has no vector {vector}; it holds {record.names()}")
+        return values
+    if len(record.vectors) != 1:
+        fail(f"{record.path} holds {record.names()}; name one with --vector")
+    return next(iter(record.vectors.values()))
+
+
+def uniform_samples(time, values, start, period, cycles):
+    """Resample a waveform at POINTS_PER_PERIOD evenly spaced instants a period."""
+    count = POINTS_PER_PERIOD * cycles
+    grid = start + np.arange(count) * (period / POINTS_PER_PERIOD)
+    return grid, np.interp(grid, time, values)
+
+
+def check_window(time, start, end, minimum_per_period, period, what):
+    slack = 1e-6 * period
+    if start < time[0] - slack or end > time[-1] + slack:
+        fail(f"the {what} window {start:.6g} s to {end:.6g} s lies outside the "
+             f"record, which spans {time[0]:.6g} s to {time[-1]:.6g} s")
+    inside = np.count_nonzero((time >= start) & (time <= end))
+    periods = (end - start) / period
+    if inside < minimum_per_period * periods:
+        fail(f"the {what} window holds {inside} samples, fewer than "
+             f"{minimum_per_period} a period; use a smaller maximum step")
+
+
+def harmonic_amplitude(time, values, start, frequency, cycles, harmonic=1):
+    """Peak amplitude of one harmonic by projection on sin and cos."""
+    period = 1.0 / frequency
+    grid, samples = uniform_samples(time, values, start, period, cycles)
+    phase = 2 * np.pi * harmonic * frequency * (grid - start)
+    in_phase = 2 * np.mean(samples * np.sin(phase))
+    quadrature = 2 * np.mean(samples * np.cos(phase))
+    return math.hypot(in_phase, quadrature)
+
+
+def wake_figures(time, output, frequency, enable_time, emf, end_after):
+    period = 1.0 / frequency
+
+    # Measure the wake-up cycle
+    early_end = enable_time + end_after
+    check_window(time, early_end - period, early_end,
+                 MIN_SAMPLES_PER_PERIOD_WAKE, period, "wake-up cycle")
+    early_amplitude = harmonic_amplitude(time, output, early_end - period, frequency, 1)
+
+    # Measure the last whole cycle
+    settled_start = time[-1] - period
+    check_window(time, settled_start, time[-1],
+                 MIN_SAMPLES_PER_PERIOD_WAKE, period, "settled cycle")
+    settled_amplitude = harmonic_amplitude(time, output, settled_start, frequency, 1)
+    if settled_amplitude <= 0:
+        fail("the settled output amplitude is zero")
+    if early_end > settled_start:
+        progress("warning: the wake-up cycle overlaps the last cycle of the record")
+
+    progress(f"amplitude {early_amplitude:.6g} at {early_end:.6g} s, "
+             f"settled {settled_amplitude:.6g}")
+    settle_error_pct = 100 * abs(early_amplitude - settled_amplitude) / settled_amplitude
+    gain_db = 20 * math.log10(settled_amplitude / emf)
+    return settle_error_pct, gain_db
+
+
+def hd3_figures(time, output, frequency, cycles):
+    period = 1.0 / frequency
+    start = time[-1] - cycles * period
+    check_window(time, start, time[-1], MIN_SAMPLES_PER_PERIOD_HD3, period,
+                 f"last {cycles} cycles")
+    fundamental = harmonic_amplitude(time, output, start, frequency, cycles, 1)
+    third = harmonic_amplitude(time, output, start, frequency, cycles, 3)
+    if fundamental <= 0 or third <= 0:
+        fail("the fundamental or the third harmonic is exactly zero")
+    return 20 * math.log10(third / fundamental), fundamental
+
+
+def tian_loop_gain(a, b, c, d):
+    """Loop gain from Tian's two injections, positive at DC for negative feedback.
+
+    The probe is `Vprobe x y DC 0 AC 1` in series in the loop and
+    `Iprobe 0 x DC 0 AC 0`, which pushes current into x. The voltage run gives
+    a = i(Vprobe) and b = v(x), the current run (the AC values swapped) gives
+    c = i(Vprobe) and d = v(x). Either side of the break may be x.
+    """
+    x = 2 * (a * d - b * c) + b + c
+    return x / (1 - x)
+
+
+def unity_crossing(frequency, loop_gain):
+    """Frequency and unwrapped phase in degrees where |T| falls through 1."""
+    with np.errstate(divide="ignore"):
+        log_magnitude = np.log10(np.abs(loop_gain))
+    if not np.all(np.isfinite(log_magnitude)):
+        fail("the loop gain is zero at some frequency")
+    phase_deg = np.degrees(np.unwrap(np.angle(loop_gain)))
+
+    above = log_magnitude >= 0
+    downward = np.flatnonzero(above[:-1] & ~above[1:])
+    if len(downward) == 0:
+        fail("|T| never falls through 1 in the data, so there is no crossover")
+    if len(downward) > 1:
+        crossings = ", ".join(f"{frequency[k]:.4g} Hz" for k in downward)
+        fail(f"|T| falls through 1 more than once, near {crossings}")
+
+    # Interpolate in log frequency
+    k = downward[0]
+    log_frequency = np.log10(frequency[k:k + 2])
+    weight = log_magnitude[k] / (log_magnitude[k] - log_magnitude[k + 1])
+    crossover_log = log_frequency[0] + weight * (log_frequency[1] - log_frequency[0])
+    crossover_phase = phase_deg[k] + weight * (phase_deg[k + 1] - phase_deg[k])
+    return 10 ** crossover_log, crossover_phase
+
+
+def phase_margin_deg(crossover_phase):
+    """180 degrees plus the loop phase, folded into (-180, 180]."""
+    margin = (180.0 + crossover_phase) % 360.0
+    return margin - 360.0 if margin > 180.0 else margin
+
+
+def crossover_name(name):
+    words = name.split("_")
+    if "pm" not in words:
+        return f"{name}_crossover_hz"
+    words = ["crossover" if word == "pm" else "hz" if word == "deg" else word
+             for word in words]
+    return "_".join(words)
+
+
+def gain_db_at(frequency, gain_db, at):
+    if not frequency[0] <= at <= frequency[-1]:
+        fail(f"{at:.6g} Hz lies outside the data, which spans "
+             f"{frequency[0]:.6g} Hz to {frequency[-1]:.6g} Hz")
+    return float(np.interp(np.log10(at), np.log10(frequency), gain_db))
+
+
+def band_deviation_db(frequency, response, low, high, reference):
+    if not low < high:
+        fail(f"the band edges are in the wrong order, {low:.6g} Hz and {high:.6g} Hz")
+    with np.errstate(divide="ignore"):
+        gain_db = 20 * np.log10(np.abs(response))
+    if not np.all(np.isfinite(gain_db)):
+        fail("the response is zero at some frequency")
+
+    reference_db = gain_db_at(frequency, gain_db, reference)
+    inside = (frequency > low) & (frequency < high)
+    band_db = np.concatenate(([gain_db_at(frequency, gain_db, low)],
+                              gain_db[inside],
+                              [gain_db_at(frequency, gain_db, high)]))
+    departure = np.abs(band_db - reference_db)
+    worst = int(np.argmax(departure))
+    band_frequency = np.concatenate(([low], frequency[inside], [high]))
+    progress(f"gain {reference_db:.4f} dB at {reference:.6g} Hz, largest departure "
+             f"at {band_frequency[worst]:.6g} Hz")
+    return float(departure[worst])
+
+
+def time_weighted_mean(time, values):
+    area = np.sum(np.diff(time) * (values[1:] + values[:-1]) / 2)
+    return float(area / (time[-1] - time[0]))
+
+
+def settling_time(time, values, fraction):
+    """Time after which values stay within fraction of their settled value."""
+    tail = time >= time[-1] - SETTLED_TAIL_FRACTION * (time[-1] - time[0])
+    if np.count_nonzero(tail) < 2:
+        fail("the last 5% of the record holds fewer than two points")
+    settled = time_weighted_mean(time[tail], values[tail])
+    if settled == 0:
+        fail("the settled value is zero, so a relative band has no width")
+    band = fraction * abs(settled)
+
+    deviation = values - settled
+    outside = np.abs(deviation) > band
+    if np.any(outside[tail]):
+        fail(f"the record ends outside the {100 * fraction:g}% band around "
+             f"{settled:.6g}; it never settles within the record")
+    if not np.any(outside):
+        progress("the record starts inside the band")
+        return time[0], settled
+
+    # Find the last band re-entry
+    k = int(np.flatnonzero(outside)[-1])
+    edge = band if deviation[k] > 0 else -band
+    weight = (edge - deviation[k]) / (deviation[k + 1] - deviation[k])
+    return time[k] + weight * (time[k + 1] - time[k]), settled
+
+
+def run_wake(arguments):
+    if arguments.emf <= 0 or arguments.frequency <= 0:
+        fail("--emf and --frequency must be positive")
+    record = read_wrdata(arguments.file, "tran")
+    output = differential_output(record, arguments.vector,
+                                 arguments.positive, arguments.negative)
+    settle_error_pct, gain_db = wake_figures(
+        record.scale, output, arguments.frequency, arguments.enable_time,
+        arguments.emf, arguments.end_after)
+    report("settle_err_pct", settle_error_pct)
+    report("gain_db", gain_db)
+
+
+def run_hd3(arguments):
+    if arguments.cycles < 1 or arguments.frequency <= 0:
+        fail("--cycles must be at least 1 and --frequency positive")
+    record = read_wrdata(arguments.file, "tran")
+    output = differential_output(record, arguments.vector,
+                                 arguments.positive, arguments.negative)
+    hd3_dbc, fundamental = hd3_figures(record.scale, output,
+                                       arguments.frequency, arguments.cycles)
+    report("hd3_dbc", hd3_dbc)
+    report("hd3_fund_mv", 1e3 * fundamental)
+
+
+def tian_vectors(record, names=None):
+    vectors = []
+    for letter, name in zip("ABCD", names or "ABCD"):
+        values = record.find(name)
+        if values is None and not names:
+            matches = [vector for vector in record.vectors
+                       if vector.lower().endswith("_" + letter.lower())]
+            if len(matches) == 1:
+                values = record.vectors[matches[0]]
+        if values is None:
+            fail(f"{record.path} has no vector {name}; it holds {record.names()}")
+        vectors.append(values)
+    return vectors
+
+
+def run_loopgain(arguments):
+    record = read_wrdata(arguments.file, "ac")
+    loop_gain = tian_loop_gain(*tian_vectors(record, arguments.vectors))
+    crossover_hz, crossover_phase = unity_crossing(record.scale, loop_gain)
+    report(arguments.name, phase_margin_deg(crossover_phase))
+    report(arguments.crossover_name or crossover_name(arguments.name), crossover_hz)
+
+
+def run_band(arguments):
+    record = read_wrdata(arguments.file, "ac")
+    response = differential_output(record, arguments.vector,
+                                   arguments.positive, arguments.negative)
+    deviation = band_deviation_db(record.scale, response, arguments.low,
+                                  arguments.high, arguments.reference)
+    report("resp_dev_db", deviation)
+
+
+def run_settle(arguments):
+    if not 0 < arguments.fraction < 1:
+        fail("--fraction must lie between 0 and 1")
+    record = read_wrdata(arguments.file, "tran")
+    current = single_vector(record, arguments.vector)
+    settle_time, settled = settling_time(record.scale, current, arguments.fraction)
+    progress(f"settled value {settled:.6g}")
+    report(arguments.name, 1e6 * settle_time)
+
+
+TRUSTED_MARK = "measure: trusted operating point follows"
+
+
+def operating_point_count(text):
+    """Count the analyses after the seeding mark of an ngspice log, failing on a pseudo-transient one."""
+    if TRUSTED_MARK not in text:
+        fail(f"the log lacks the mark '{TRUSTED_MARK}', so the seeded solution never ran")
+    trusted = text.split(TRUSTED_MARK, 1)[1]
+    if "Transient op started" in trusted:
+        fail("an operating point fell back to ngspice's pseudo-transient, "
+             "whose small-signal results are not trusted")
+    if "operating point could not be simulated" in trusted.lower():
+        fail("an operating point did not converge")
+    count = trusted.count("Doing analysis at TEMP")
+    if count == 0:
+        fail("the log shows no analysis after the seeding mark")
+    return count
+
+
+def run_operating_point(arguments):
+    path = resolve_data_path(arguments.file)
+    try:
+        with open(path, errors="replace") as log:
+            text = log.read()
+    except OSError as error:
+        fail(f"cannot read {path}: {error.strerror}")
+    count = operating_point_count(text)
+    progress(f"{count} analyses, none on a pseudo-transient operating point")
+
+
+def add_output_options(parser):
+    parser.add_argument("--vector", help="name of the one vector to use")
+    parser.add_argument("--positive", default="outp",
+                        help="node of the positive side (default outp)")
+    parser.add_argument("--negative", default="outn",
+                        help="node of the negative side (default outn)")
+
+
+def build_parser():
+    formatter = argparse.RawDescriptionHelpFormatter
+    parser = argparse.ArgumentParser(
+        prog="measure.py", description=OVERVIEW, formatter_class=formatter)
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    wake = commands.add_parser(
+        "wake", formatter_class=formatter,
+        help="settling error 1 ms after enable, and gain",
+        description="""\
+You give a transient of the differential output, written for instance with
+  wrdata wake.txt v(outp) v(outn)
+The output amplitude comes from projecting it on sin and cos over exactly one
+period, after resampling at 1024 points a period. The script prints
+
+  settle_err_pct   100 |A(end) - A(settled)| / A(settled)
+  gain_db          20 log10(A(settled) / EMF)
+
+where A(end) is taken over the cycle that ends at T_EN + END_AFTER and
+A(settled) over the last whole cycle of the record. The deck's maximum step
+must give at least 20 samples a period.
+
+""" + OUTPUT_SELECTION)
+    wake.add_argument("file")
+    wake.add_argument("--frequency", type=float, required=True, help="tone in Hz")
+    wake.add_argument("--enable-time", type=float, required=True,
+                      help="time T_EN of the enable edge in s")
+    wake.add_argument("--emf", type=float, required=True,
+                      help="peak amplitude of the loop EMF in V")
+    wake.add_argument("--end-after", type=float, default=1e-3,
+                      help="end of the measured cycle after T_EN in s (default 1e-3)")
+    add_output_options(wake)
+    wake.set_defaults(run=run_wake)
+
+    hd3 = commands.add_parser(
+        "hd3", formatter_class=formatter,
+        help="third harmonic over the last cycles",
+        description="""\
+You give a transient of the differential output, written for instance with
+  wrdata hd3.txt v(outp)-v(outn)
+Over the last N whole periods, resampled at 1024 points a period, the script
+projects the output on the fundamental and on the third harmonic and prints
+
+  hd3_dbc       20 log10(A3 / A1)
+  hd3_fund_mv   A1 in mV peak
+
+The deck's maximum step must give at least 60 samples a period. For a
+figure near -70 dBc, a step of a thousandth of a period is safe.
+
+""" + OUTPUT_SELECTION)
+    hd3.add_argument("file")
+    hd3.add_argument("--frequency", type=float, required=True, help="tone in Hz")
+    hd3.add_argument("--cycles", type=int, required=True,
+                     help="number N of whole periods at the end of the record")
+    add_output_options(hd3)
+    hd3.set_defaults(run=run_hd3)
+
+    loopgain = commands.add_parser(
+        "loopgain", formatter_class=formatter,
+        help="phase margin by Tian's method",
+        description="""\
+You break the loop with a probe made of two sources, where x is either node
+of the break:
+  Vprobe x y DC 0 AC 1
+  Iprobe 0 x DC 0 AC 0
+Run `ac` once, swap the AC values with `alter iprobe acmag=1` and
+`alter vprobe acmag=0`, run `ac` again, and write four complex vectors:
+
+  A   i(Vprobe) in the first run
+  B   v(x) in the first run
+  C   i(Vprobe) in the second run
+  D   v(x) in the second run
+
+for instance with
+  let A = ac1.i(vprobe)
+  let B = ac1.v(x)
+  let tian_c = i(vprobe)
+  let D = v(x)
+  wrdata loopgain.txt A B tian_c D
+
+ngspice keeps c, e, i and pi as constants, and `let c = ...` overwrites the
+constant rather than making a vector. So you cannot write a vector named C.
+When a name of A, B, C or D is not found, the script takes the vector whose
+name ends in _a, _b, _c or _d, and --vectors names all four outright.
+
+The loop gain is T = X / (1 - X) with X = 2(AD - BC) + B + C, positive at
+low frequency for negative feedback. The script prints
+
+  NAME            180 degrees plus the phase of T where |T| falls through 1
+  crossover name  that frequency in Hz
+
+Both are interpolated in log frequency. The crossover name is NAME with the
+word pm replaced by crossover and deg by hz, so pm_deg gives crossover_hz.
+The script fails when |T| never falls through 1 or falls through it more than
+once.
+""")
+    loopgain.add_argument("file")
+    loopgain.add_argument("--name", default="pm_deg",
+                          help="name of the phase margin figure (default pm_deg)")
+    loopgain.add_argument("--crossover-name",
+                          help="name of the crossover figure, when not derived")
+    loopgain.add_argument("--vectors", nargs=4, metavar=("A", "B", "C", "D"),
+                          help="names of the four vectors")
+    loopgain.set_defaults(run=run_loopgain)
+
+    band = commands.add_parser(
+        "band", formatter_class=formatter,
+        help="flatness of the gain over a band",
+        description="""\
+You give an AC analysis of the differential output, written for instance with
+  wrdata band.txt v(outp) v(outn)
+The script prints
+
+  resp_dev_db   the largest |gain - gain at the reference| between the edges
+
+with the gain in dB interpolated in log frequency at the edges and at the
+reference, which must all lie inside the data.
+
+""" + OUTPUT_SELECTION)
+    band.add_argument("file")
+    band.add_argument("--low", type=float, required=True, help="low edge in Hz")
+    band.add_argument("--high", type=float, required=True, help="high edge in Hz")
+    band.add_argument("--reference", type=float, required=True,
+                      help="reference frequency in Hz")
+    add_output_options(band)
+    band.set_defaults(run=run_band)
+
+    settle = commands.add_parser(
+        "settle", formatter_class=formatter,
+        help="settling time of a supply current",
+        description="""\
+You give a transient of one current, written for instance with
+  wrdata settle.txt i(vdd)
+The settled value is the time-weighted mean over the last 5% of the record.
+The script prints
+
+  NAME   the time in us after which the current stays within FRACTION of its
+         settled value, interpolated where the last excursion re-enters
+
+It fails when any point of the last 5% lies outside that band.
+""")
+    settle.add_argument("file")
+    settle.add_argument("--fraction", type=float, default=0.01,
+                        help="half-width of the band, relative (default 0.01)")
+    settle.add_argument("--name", default="t_settle_us",
+                        help="name of the figure (default t_settle_us)")
+    settle.add_argument("--vector", help="name of the current, when the file holds several")
+    settle.set_defaults(run=run_settle)
+
+    operating_point = commands.add_parser(
+        "operating-point", formatter_class=formatter,
+        help="fail when ngspice fell back to a pseudo-transient operating point",
+        description="""\
+You give the ngspice log of a deck whose small-signal analyses (ac, noise)
+rest on an operating point seeded by benches/guess_top.spice or
+guess_open.spice. The script prints no figure. It fails when the log lacks
+the seeding mark, or when after that mark an operating point fell back to
+the pseudo-transient method, did not converge, or no analysis ran.
+""")
+    operating_point.add_argument("file")
+    operating_point.set_defaults(run=run_operating_point)
+
+    return parser
+
+
+def main(argv=None):
+    arguments = build_parser().parse_args(argv)
+    try:
+        arguments.run(arguments)
+    except MeasurementError as error:
+        print(f"measure.py {arguments.command}: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

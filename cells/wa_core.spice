@@ -1,0 +1,98 @@
+* wakeamp input core
+
+* Four npn13G2 as separate instances, so that each keeps its own mismatch draw
+.subckt wa_hbt_quad c b e bn nx=1
+xq1 c b e bn npn13G2 Nx={nx} selft=0
+xq2 c b e bn npn13G2 Nx={nx} selft=0
+xq3 c b e bn npn13G2 Nx={nx} selft=0
+xq4 c b e bn npn13G2 Nx={nx} selft=0
+.ends wa_hbt_quad
+
+* Eight quads, 32 instances
+.subckt wa_hbt_block c b e bn nx=1
+x1 c b e bn wa_hbt_quad nx={nx}
+x2 c b e bn wa_hbt_quad nx={nx}
+x3 c b e bn wa_hbt_quad nx={nx}
+x4 c b e bn wa_hbt_quad nx={nx}
+x5 c b e bn wa_hbt_quad nx={nx}
+x6 c b e bn wa_hbt_quad nx={nx}
+x7 c b e bn wa_hbt_quad nx={nx}
+x8 c b e bn wa_hbt_quad nx={nx}
+.ends wa_hbt_block
+
+.subckt wa_core vdd vss inp inn cp cn ib_ea enable disable ea_out pgate
+
+* Input pair, 128 x Nx=10 per side: 0.8 mA at the replica's density, area error averaged
+xpair_p1 cp inp vss vss wa_hbt_block nx=10
+xpair_p2 cp inp vss vss wa_hbt_block nx=10
+xpair_p3 cp inp vss vss wa_hbt_block nx=10
+xpair_p4 cp inp vss vss wa_hbt_block nx=10
+xpair_n1 cn inn vss vss wa_hbt_block nx=10
+xpair_n2 cn inn vss vss wa_hbt_block nx=10
+xpair_n3 cn inn vss vss wa_hbt_block nx=10
+xpair_n4 cn inn vss vss wa_hbt_block nx=10
+
+* Loads, 500 ohm rsil: sets gm RL and drops 0.4 V at 27 C
+xload_p vdd cp vss rsil w=2u l=142.3u
+xload_n vdd cn vss rsil w=2u l=142.3u
+
+* Base resistors, 1 kohm: 2 kohm across the loop keeps their noise at 0.2 nV/rtHz
+xbase_p bias inp vss rsil w=1u l=143.1u
+xbase_n bias inn vss rsil w=1u l=143.1u
+
+* Unit replica QA, 128 x Nx=1, diode-connected through M Rb so its base drop equals the pair's
+xunit_1 bias base_unit vss vss wa_hbt_block nx=1
+xunit_2 bias base_unit vss vss wa_hbt_block nx=1
+xunit_3 bias base_unit vss vss wa_hbt_block nx=1
+xunit_4 bias base_unit vss vss wa_hbt_block nx=1
+xbase_unit bias base_unit vss rsil w=0.5u l=727.7u
+
+* Wide replica QB, 100 x Nx=10: N = 1000/128
+xwide_1 wide base_wide emitter_wide vss wa_hbt_block nx=10
+xwide_2 wide base_wide emitter_wide vss wa_hbt_block nx=10
+xwide_3 wide base_wide emitter_wide vss wa_hbt_block nx=10
+xwide_q1 wide base_wide emitter_wide vss npn13G2 Nx=10 selft=0
+xwide_q2 wide base_wide emitter_wide vss npn13G2 Nx=10 selft=0
+xwide_q3 wide base_wide emitter_wide vss npn13G2 Nx=10 selft=0
+xwide_q4 wide base_wide emitter_wide vss npn13G2 Nx=10 selft=0
+xbase_wide bias base_wide vss rsil w=0.5u l=727.7u
+
+* Emitter resistor RE: I = VT ln N / RE, 80 uA
+xemitter emitter_wide vss vss rsil w=2u l=185.3u
+
+* Replica sources PA and PB: large area for 0.5% current match, VSD(sat) under 0.15 V
+xsource_unit bias pgate vdd vdd sg13_lv_pmos w=200u l=2u ng=20 as=34p ad=34p ps=240u pd=240u
+xsource_wide wide pgate vdd vdd sg13_lv_pmos w=200u l=2u ng=20 as=34p ad=34p ps=240u pd=240u
+
+* Compensation across PB: 4 pF splits the poles, 10 kohm puts a zero near crossover
+xmiller zero pgate cap_cmim w=51.6u l=51.6u
+xzero wide zero vss rppd w=1u l=38.4u
+
+* Error amplifier: NMOS pair in weak inversion, inputs near VBE
+xea_plus ea_mirror wide ea_tail vss sg13_lv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.7u pd=20.7u
+xea_minus ea_out bias ea_tail vss sg13_lv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.7u pd=20.7u
+xea_load_d ea_mirror ea_mirror vdd vdd sg13_lv_pmos w=4u l=2u as=1.4p ad=1.4p ps=8.7u pd=8.7u
+xea_load_o ea_out ea_mirror vdd vdd sg13_lv_pmos w=4u l=2u as=1.4p ad=1.4p ps=8.7u pd=8.7u
+xea_tail ea_tail ib_ea vss vss sg13_lv_nmos w=4u l=2u as=1.4p ad=1.4p ps=8.7u pd=8.7u
+xea_diode ib_ea ib_ea vss vss sg13_lv_nmos w=4u l=2u as=1.4p ad=1.4p ps=8.7u pd=8.7u
+
+* Start-up: inject into QA until the copy of PA outruns the sink
+xstart bias kick vdd vdd sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.7u pd=2.7u
+xstart_sense kick pgate vdd vdd sg13_lv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.7u pd=20.7u
+xstart_sink kick ib_ea vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.7u pd=2.7u
+
+* Power-down switches
+xoff_gate pgate enable vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.7u pd=4.7u
+xoff_kick kick enable vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.7u pd=2.7u
+xoff_bias bias disable vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.7u pd=4.7u
+xoff_tail ib_ea disable vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.7u pd=2.7u
+
+* Estimated wire loads
+cwire_cp cp vss 150f
+cwire_cn cn vss 150f
+cwire_inp inp vss 100f
+cwire_inn inn vss 100f
+cwire_bias bias vss 100f
+cwire_wide wide vss 50f
+cwire_gate pgate vss 30f
+.ends wa_core

@@ -1,0 +1,64 @@
+Design review findings
+======================
+
+The plan of wakeamp was reviewed before any circuit was drawn. The table keeps
+each finding that was shown with a failing case, how serious it was, what was
+done about it, and the bench or run that now covers it. Rows and benches are
+named as in the sign-off configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 30 24
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - EN low at the fast corner (1.32 V, 85 C) with the outputs pulled to vss.
+       Each side then conducts through RL + R1 + R2, about 350 uA in total.
+     - Blocks power_down
+     - Every resistor string ends at vdd or floats in power-down. The OTA's
+       output devices are off and the outputs rise to vdd.
+     - supply bench, row power_down at the fast corner. The planted fault
+       ``output_parked_low`` puts the pull-downs back and must fail that row.
+   * - Every npn13G2 instance has its own 10% area error. With 16 pair
+       instances and a single QA the gain spreads about 1.2 dB over 20 samples.
+     - Blocks gain_mismatch
+     - QA is 128 instances of Nx = 1, QB 100 of Nx = 10, each pair side 128 of
+       Nx = 10, all separate instances grouped four to a unit subcircuit.
+     - ac bench, row gain_mismatch over 20 fixed-seed samples. The ac bench
+       also prints the output offset of each sample.
+   * - Base currents and the pair's emitter resistance cost about 0.5 dB, so the
+       ideal ratio of 40.0 dB lands near 39.5 dB.
+     - Blocks gain_typ
+     - The ideal ratio is set above 40 dB and the typical gain is centred by
+       simulation with R2.
+     - ac bench, rows gain_typ, gain_min, gain_max and the goal gain_spread_db.
+       The model row is still pending.
+   * - Collectors 0.2 V above an output common mode of vdd/2 push DC current
+       through R1 and R2 into the OTA outputs and move the RHP zero of the
+       output stage onto crossover.
+     - Eats the pm_ota and pm_cmfb margin
+     - The CMFB reference is the collector common mode, so no DC flows in R1
+       and R2.
+     - stab_ota and stab_cmfb at every corner, the slow one included.
+   * - A calibration source returned to vss charges Ccal through Rcal when the
+       inputs rise at enable, about 72 uA from the base line decaying over 1 ms.
+     - Blocks wake in that bench form
+     - The calibration source floats across the loop.
+     - wake bench, rows wake and function.
+   * - Time constants of up to 100 us leave only a twofold wake-up margin,
+       since settling to 1% takes 4.6 of them.
+     - Minor
+     - No time constant above 20 us. Settling plus start-up stays under 200 us.
+     - wake and startup rows.
+   * - VBE at 85 C was taken too low. Hot at low supply (85 C, 1.14 V) binds the
+       OTA's input common mode, not the slow corner.
+     - Minor
+     - Headroom worked again for that crossing.
+     - ``make crossings``, run outside CI at the fast corner with 1.14 V.
+   * - The collector drop was described as constant over temperature. It is
+       M ln N VT RL / RE, proportional to absolute temperature.
+     - Minor
+     - Description corrected.
+     - None needed.

@@ -1,0 +1,639 @@
+"""Tests of the bench measurements."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+
+PROJECT = Path(__file__).resolve().parents[1]
+MEASURE = PROJECT / "benches" / "measure.py"
+FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+TWO_PI = 2 * math.pi
+
+
+
+def run_measure(folder, *arguments):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    command = [sys.executable, str(MEASURE), *[str(argument) for argument in arguments]]
+    print("running", " ".join(command[2:]))
+    return subprocess.run(command, cwd=PROJECT, env=environment,
+                          capture_output=True, text=True)
+
+
+def figures_of(result):
+    print(result.stdout, result.stderr, sep="")
+    assert result.returncode == 0, result.stderr
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE_LINE.match(line)
+        assert match, f"unexpected line on standard output: {line!r}"
+        figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def assert_fails(result, phrase=None):
+    print(result.stdout, result.stderr, sep="")
+    assert result.returncode != 0
+    assert "error" in result.stderr
+    assert not any(FIGURE_LINE.match(line) for line in result.stdout.splitlines())
+    if phrase:
+        assert phrase in result.stderr
+
+
+def write_wrdata(path, scale_name, scale, vectors, single_scale=True):
+    """Write vectors the way ngspice's wrdata does with wr_vecnames."""
+    names, columns = [scale_name], [scale]
+    for index, (name, values) in enumerate(vectors.items()):
+        if not single_scale and index > 0:
+            names.append(scale_name)
+            columns.append(scale)
+        if np.iscomplexobj(values):
+            names += [name, name]
+            columns += [values.real, values.imag]
+        else:
+            names.append(name)
+            columns.append(values)
+    lines = [" " + "".join(f"{name:<16}" for name in names)]
+    for row in np.column_stack(columns):
+        lines.append(" " + " ".join(f"{value: .10e}" for value in row))
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def uneven_time(start, stop, shortest, longest, seed=1):
+    """Time points with random steps, as a transient analysis gives."""
+    steps = np.random.default_rng(seed).uniform(shortest, longest,
+                                                int((stop - start) / shortest) + 10)
+    time = start + np.concatenate(([0.0], np.cumsum(steps)))
+    time = time[time < stop]
+    return np.append(time, stop)
+
+
+def run_ngspice(folder, deck):
+    path = Path(folder) / "deck.cir"
+    path.write_text(deck)
+    print("running ngspice on", path)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
+                            capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "Error" not in result.stdout + result.stderr, result.stdout + result.stderr
+
+
+def wake_signal(time, enable_time, amplitude, tau, frequency, phase):
+    elapsed = np.maximum(time - enable_time, 0.0)
+    envelope = 1 - np.exp(-elapsed / tau)
+    return amplitude * envelope * np.sin(TWO_PI * frequency * elapsed + phase)
+
+
+def projected_wake_amplitude(amplitude, tau, frequency, phase, window_end):
+    """Exact projection of the wake signal over the period ending at window_end.
+
+    Here window_end counts from the enable edge. The projection
+    P = (2/T) integral of x(u) exp(-i w u) du is written in closed form.
+    """
+    period = 1 / frequency
+    omega = TWO_PI * frequency
+
+    def integral(rate):
+        if rate == 0:
+            return period
+        return (np.exp(rate * window_end) - np.exp(rate * (window_end - period))) / rate
+
+    direct = np.exp(1j * phase) * (period - integral(-1 / tau))
+    mirror = -np.exp(-1j * phase) * (integral(-2j * omega) - integral(-1 / tau - 2j * omega))
+    projection = (2 / period) * amplitude * (direct + mirror) / 2j
+    return abs(projection)
+
+
+@pytest.mark.parametrize("layout", ["pair", "single"])
+def test_wake_error_of_exponential_envelope(tmp_path, layout):
+    frequency, enable_time, emf, gain, tau = 10e3, 0.5e-3, 1e-3, 100.0, 150e-6
+    time = uneven_time(0.0, 3.5e-3, 0.1e-6, 0.5e-6)
+    output = wake_signal(time, enable_time, gain * emf, tau, frequency, 0.7)
+    if layout == "pair":
+        write_wrdata(tmp_path / "wake.txt", "time", time,
+                     {"v(outp)": 0.9 + output / 2, "v(outn)": 0.9 - output / 2},
+                     single_scale=False)
+    else:
+        write_wrdata(tmp_path / "wake.txt", "time", time, {"v(outp)-v(outn)": output})
+
+    # Project the exact signal
+    early = projected_wake_amplitude(gain * emf, tau, frequency, 0.7, 1e-3)
+    settled = projected_wake_amplitude(gain * emf, tau, frequency, 0.7, 3e-3)
+    expected_error = 100 * abs(early - settled) / settled
+    print(f"expected settle_err_pct = {expected_error:.5f}")
+
+    figures = figures_of(run_measure(
+        tmp_path, "wake", "wake.txt", "--frequency", frequency,
+        "--enable-time", enable_time, "--emf", emf, "--end-after", 1e-3))
+    assert figures["settle_err_pct"] == pytest.approx(expected_error, rel=0.01)
+    assert figures["gain_db"] == pytest.approx(40.0, abs=0.001)
+
+
+def test_wake_fails_when_window_is_past_the_record(tmp_path):
+    time = uneven_time(0.0, 1.2e-3, 0.1e-6, 0.5e-6)
+    write_wrdata(tmp_path / "wake.txt", "time", time,
+                 {"v(out)": wake_signal(time, 0.5e-3, 0.1, 50e-6, 10e3, 0.0)})
+    assert_fails(run_measure(tmp_path, "wake", "wake.txt", "--frequency", 10e3,
+                             "--enable-time", 0.5e-3, "--emf", 1e-3), "outside the record")
+
+
+def test_wake_fails_on_ac_data(tmp_path):
+    frequency = np.logspace(1, 5, 40)
+    write_wrdata(tmp_path / "ac.txt", "frequency", frequency,
+                 {"v(out)": 1 / (1 + 1j * frequency / 1e3)})
+    assert_fails(run_measure(tmp_path, "wake", "ac.txt", "--frequency", 10e3,
+                             "--enable-time", 0.0, "--emf", 1e-3), "time")
+
+
+def tones(time, frequency, amplitudes):
+    return sum(amplitude * np.sin(TWO_PI * harmonic * frequency * time + 0.4 * harmonic)
+               for harmonic, amplitude in amplitudes.items())
+
+
+@pytest.mark.parametrize("level_dbc", [-70.0, -40.0])
+def test_hd3_known_level(tmp_path, level_dbc):
+    frequency, fundamental = 10e3, 0.25
+    period = 1 / frequency
+    time = uneven_time(0.0, 12 * period, period / 3000, period / 1500, seed=3)
+    third = fundamental * 10 ** (level_dbc / 20)
+    steady = 0.2 + tones(time, frequency, {1: fundamental, 2: fundamental * 1e-2, 3: third})
+    # Spoil the start, which must be left out
+    startup = tones(time, frequency, {1: 2 * fundamental, 3: 0.1 * fundamental})
+    output = np.where(time < 3.5 * period, startup, steady)
+    write_wrdata(tmp_path / "hd3.txt", "time", time, {"v(outp)-v(outn)": output})
+
+    figures = figures_of(run_measure(tmp_path, "hd3", "hd3.txt",
+                                     "--frequency", frequency, "--cycles", 8))
+    assert figures["hd3_dbc"] == pytest.approx(level_dbc, abs=0.05)
+    assert figures["hd3_fund_mv"] == pytest.approx(250.0, rel=1e-4)
+
+
+def test_hd3_fails_when_record_is_shorter_than_cycles(tmp_path):
+    period = 1e-4
+    time = uneven_time(0.0, 3 * period, period / 3000, period / 1500)
+    write_wrdata(tmp_path / "hd3.txt", "time", time,
+                 {"v(out)": tones(time, 1e4, {1: 1.0, 3: 1e-3})})
+    assert_fails(run_measure(tmp_path, "hd3", "hd3.txt", "--frequency", 1e4,
+                             "--cycles", 5), "outside the record")
+
+
+def test_hd3_fails_on_coarse_steps(tmp_path):
+    period = 1e-4
+    time = np.linspace(0.0, 10 * period, 201)
+    write_wrdata(tmp_path / "hd3.txt", "time", time,
+                 {"v(out)": tones(time, 1e4, {1: 1.0, 3: 1e-3})})
+    assert_fails(run_measure(tmp_path, "hd3", "hd3.txt", "--frequency", 1e4,
+                             "--cycles", 5), "samples")
+
+
+def pole_loop_gain(frequency, low_gain, poles_hz):
+    s = 2j * math.pi * np.asarray(frequency)
+    gain = low_gain * np.ones_like(s)
+    for pole in poles_hz:
+        gain = gain / (1 + s / (TWO_PI * pole))
+    return gain
+
+
+def pole_loop_crossover(low_gain, poles_hz):
+    """Crossover and phase margin of an all-pole loop, by bisection in log frequency."""
+    low, high = 0.0, 12.0
+    for _ in range(200):
+        middle = (low + high) / 2
+        if abs(pole_loop_gain(10 ** middle, low_gain, poles_hz)) > 1:
+            low = middle
+        else:
+            high = middle
+    crossover = 10 ** low
+    margin = 180 - sum(math.degrees(math.atan(crossover / pole)) for pole in poles_hz)
+    return crossover, margin
+
+
+def tian_probe_runs(loop_gain, x_side, driver_resistance=1e3, receiver_resistance=10e3):
+    """A, B, C, D of a loop of known gain broken by the probe.
+
+    The loop is a driver of output resistance driver_resistance feeding a
+    receiver of input resistance receiver_resistance. The driver's Norton
+    current is set so that the return ratio is loop_gain. The probe is
+    Vprobe x y with Iprobe pushing current into x, and x_side says whether x
+    is the driver's or the receiver's side of the break.
+    """
+    driver, receiver = 1 / driver_resistance, 1 / receiver_resistance
+    runs = {"A": [], "B": [], "C": [], "D": []}
+    for gain in loop_gain:
+        transfer = gain * (driver + receiver)
+        if x_side == "driver":
+            network = np.array([[driver, transfer], [0, receiver]])
+        else:
+            network = np.array([[receiver, 0], [transfer, driver]])
+        # Solve both probe runs
+        equations = np.zeros((3, 3), complex)
+        equations[0, :2], equations[0, 2] = network[0], 1
+        equations[1, :2], equations[1, 2] = network[1], -1
+        equations[2, :2] = [1, -1]
+        voltage_run = np.linalg.solve(equations, [0, 0, 1])
+        current_run = np.linalg.solve(equations, [1, 0, 0])
+        runs["A"].append(voltage_run[2])
+        runs["B"].append(voltage_run[0])
+        runs["C"].append(current_run[2])
+        runs["D"].append(current_run[0])
+    return {name: np.array(values) for name, values in runs.items()}
+
+
+@pytest.mark.parametrize("x_side", ["driver", "receiver"])
+@pytest.mark.parametrize("poles_hz", [(100.0, 200e3), (100.0, 50e3, 120e3), (100.0, 10e3, 50e3)])
+def test_loopgain_known_phase_margin(tmp_path, x_side, poles_hz):
+    low_gain = 1000.0
+    frequency = np.logspace(0, 8, 401)
+    runs = tian_probe_runs(pole_loop_gain(frequency, low_gain, poles_hz), x_side)
+    write_wrdata(tmp_path / "loop.txt", "frequency", frequency, runs)
+    crossover, margin = pole_loop_crossover(low_gain, poles_hz)
+    print(f"expected pm_deg = {margin:.4f}, crossover_hz = {crossover:.6g}")
+
+    figures = figures_of(run_measure(tmp_path, "loopgain", "loop.txt", "--name", "pm_deg"))
+    assert figures["pm_deg"] == pytest.approx(margin, abs=0.1)
+    assert figures["crossover_hz"] == pytest.approx(crossover, rel=0.005)
+
+
+def test_loopgain_margin_name_and_suffixed_vectors(tmp_path):
+    frequency = np.logspace(0, 8, 401)
+    runs = tian_probe_runs(pole_loop_gain(frequency, 300.0, (1e3, 1e6)), "driver")
+    vectors = {f"tian_{name.lower()}": values for name, values in runs.items()}
+    write_wrdata(tmp_path / "loop.txt", "frequency", frequency, vectors, single_scale=False)
+    crossover, margin = pole_loop_crossover(300.0, (1e3, 1e6))
+
+    figures = figures_of(run_measure(tmp_path, "loopgain", "loop.txt", "--name", "pm_cm_deg"))
+    assert set(figures) == {"pm_cm_deg", "crossover_cm_hz"}
+    assert figures["pm_cm_deg"] == pytest.approx(margin, abs=0.1)
+    assert figures["crossover_cm_hz"] == pytest.approx(crossover, rel=0.005)
+
+
+def test_loopgain_fails_without_crossover(tmp_path):
+    frequency = np.logspace(0, 8, 401)
+    runs = tian_probe_runs(pole_loop_gain(frequency, 0.5, (100.0, 1e5)), "driver")
+    write_wrdata(tmp_path / "loop.txt", "frequency", frequency, runs)
+    assert_fails(run_measure(tmp_path, "loopgain", "loop.txt"), "never falls")
+
+
+def test_loopgain_fails_on_two_downward_crossings(tmp_path):
+    frequency = np.logspace(0, 8, 401)
+    s = 2j * math.pi * frequency
+    resonance = TWO_PI * 1e5
+    peak = 1 + 30 * (s / (5 * resonance)) / (1 + s / (5 * resonance) + (s / resonance) ** 2)
+    loop_gain = pole_loop_gain(frequency, 100.0, (100.0,)) * peak
+    downward = np.flatnonzero((abs(loop_gain[:-1]) >= 1) & (abs(loop_gain[1:]) < 1))
+    assert len(downward) == 2
+    write_wrdata(tmp_path / "loop.txt", "frequency", frequency,
+                 tian_probe_runs(loop_gain, "driver"))
+    assert_fails(run_measure(tmp_path, "loopgain", "loop.txt"), "more than once")
+
+
+def test_loopgain_fails_on_transient_data(tmp_path):
+    time = np.linspace(0, 1e-3, 100)
+    write_wrdata(tmp_path / "loop.txt", "time", time,
+                 {"A": time, "B": time, "tian_c": time, "D": time})
+    assert_fails(run_measure(tmp_path, "loopgain", "loop.txt"), "frequency")
+
+
+def band_response(frequency, high_pass_hz, low_pass_hz, low_pass_q):
+    s = 2j * math.pi * np.asarray(frequency)
+    high_pass = (s / (TWO_PI * high_pass_hz)) / (1 + s / (TWO_PI * high_pass_hz))
+    corner = TWO_PI * low_pass_hz
+    low_pass = 1 / (1 + s / (low_pass_q * corner) + (s / corner) ** 2)
+    return 20 * high_pass * low_pass
+
+
+def gain_db(response):
+    return 20 * np.log10(np.abs(response))
+
+
+@pytest.mark.parametrize("case", [
+    pytest.param({"high_pass_hz": 150.0, "low_pass_hz": 400e3, "low_pass_q": 1.0,
+                  "worst": "low"}, id="droop-at-low-end"),
+    pytest.param({"high_pass_hz": 5.0, "low_pass_hz": 120e3, "low_pass_q": 1.0,
+                  "worst": "high"}, id="peaking-at-high-end"),
+])
+def test_band_picks_worst_edge(tmp_path, case):
+    shape = (case["high_pass_hz"], case["low_pass_hz"], case["low_pass_q"])
+    frequency = np.logspace(1, 6, 251)
+    output = band_response(frequency, *shape)
+    write_wrdata(tmp_path / "band.txt", "frequency", frequency,
+                 {"v(outp)": output / 2, "v(outn)": -output / 2})
+
+    # Compute both edge departures
+    reference_db = gain_db(band_response(10e3, *shape))
+    low_departure = abs(gain_db(band_response(300.0, *shape)) - reference_db)
+    high_departure = abs(gain_db(band_response(50e3, *shape)) - reference_db)
+    worst = {"low": low_departure, "high": high_departure}[case["worst"]]
+    assert worst > 3 * min(low_departure, high_departure)
+    print(f"expected low {low_departure:.4f} dB, high {high_departure:.4f} dB")
+
+    figures = figures_of(run_measure(tmp_path, "band", "band.txt", "--low", 300,
+                                     "--high", 50e3, "--reference", 10e3))
+    assert figures["resp_dev_db"] == pytest.approx(worst, abs=0.003)
+
+
+def test_band_fails_when_edge_is_outside_data(tmp_path):
+    frequency = np.logspace(3, 6, 100)
+    write_wrdata(tmp_path / "band.txt", "frequency", frequency,
+                 {"v(out)": band_response(frequency, 10.0, 1e6, 0.7)})
+    assert_fails(run_measure(tmp_path, "band", "band.txt", "--low", 300,
+                             "--high", 50e3, "--reference", 10e3), "outside the data")
+
+
+def test_band_fails_on_real_columns(tmp_path):
+    frequency = np.logspace(1, 6, 100)
+    write_wrdata(tmp_path / "band.txt", "frequency", frequency,
+                 {"v(out)": np.ones(100), "v(in)": np.ones(100)})
+    assert_fails(run_measure(tmp_path, "band", "band.txt", "--low", 300,
+                             "--high", 50e3, "--reference", 10e3), "imaginary")
+
+
+def test_settle_exponential(tmp_path):
+    start, tau = 10e-6, 5e-6
+    time = uneven_time(0.0, 400e-6, 0.01e-6, 0.05e-6)
+    elapsed = time - start
+    current = np.where(elapsed < 0, 0.0, -1e-3 * (1 + 9 * np.exp(-np.maximum(elapsed, 0) / tau)))
+    write_wrdata(tmp_path / "settle.txt", "time", time, {"i(vdd)": current})
+
+    expected_us = 1e6 * (start + tau * math.log(900))
+    figures = figures_of(run_measure(tmp_path, "settle", "settle.txt", "--fraction", 0.01,
+                                     "--name", "t_settle_us"))
+    assert figures["t_settle_us"] == pytest.approx(expected_us, abs=0.01)
+
+
+def test_settle_late_glitch(tmp_path):
+    time = np.concatenate((np.linspace(0.0, 200e-6, 2001), [201e-6],
+                           np.linspace(202e-6, 400e-6, 1981)))
+    current = 2e-3 * np.ones_like(time)
+    current[time < 20e-6] = 0.0
+    current[time == 201e-6] = 2e-3 * 1.05
+    write_wrdata(tmp_path / "settle.txt", "time", time, {"i(vdd)": -current})
+
+    figures = figures_of(run_measure(tmp_path, "settle", "settle.txt", "--name", "t_on_us"))
+    assert figures == {"t_on_us": pytest.approx(201.8, abs=1e-6)}
+
+
+def test_settle_fails_when_end_is_outside_band(tmp_path):
+    time = np.linspace(0.0, 100e-6, 1001)
+    write_wrdata(tmp_path / "settle.txt", "time", time, {"i(vdd)": 1e-3 + 10 * time})
+    assert_fails(run_measure(tmp_path, "settle", "settle.txt"), "never settles")
+
+
+def test_settle_fails_on_several_vectors(tmp_path):
+    time = np.linspace(0.0, 100e-6, 1001)
+    write_wrdata(tmp_path / "settle.txt", "time", time,
+                 {"i(vdd)": np.ones_like(time), "i(vss)": np.ones_like(time)})
+    assert_fails(run_measure(tmp_path, "settle", "settle.txt"), "--vector")
+
+
+SUBCOMMANDS = {
+    "wake": ["--frequency", 10e3, "--enable-time", 0.0, "--emf", 1e-3],
+    "hd3": ["--frequency", 10e3, "--cycles", 2],
+    "loopgain": ["--name", "pm_deg"],
+    "band": ["--low", 300, "--high", 50e3, "--reference", 10e3],
+    "settle": ["--fraction", 0.01],
+}
+
+BROKEN_FILES = {
+    "empty": ("", "empty"),
+    "blank": ("\n  \n", "empty"),
+    "no header": (" 0.0  1.0\n 1.0  2.0\n 2.0  3.0\n", "header"),
+    "not a number": (" time  v(out)\n 0.0  1.0\n 1.0  abc\n 2.0  3.0\n", "not a number"),
+    "column count": (" time  v(out)\n 0.0  1.0\n 1.0  2.0  5.0\n 2.0  3.0\n", "columns"),
+    "nan": (" time  v(out)\n 0.0  1.0\n 1.0  nan\n 2.0  3.0\n", "not finite"),
+    "too few points": (" time  v(out)\n 0.0  1.0\n", "too few"),
+    "header only": (" frequency  a  a\n", "too few"),
+    "two sweeps": (" time  v(out)\n 0.0  1.0\n 1.0  2.0\n 0.0  1.0\n 1.0  2.0\n",
+                   "backwards"),
+}
+
+TWO_AC_SWEEPS = (" frequency  v(out)  v(out)\n 1.0  1.0  0.0\n 10.0  2.0  0.0\n"
+                 " 1.0  1.0  0.0\n 10.0  2.0  0.0\n")
+
+
+@pytest.mark.parametrize("subcommand", SUBCOMMANDS)
+def test_missing_file_fails(tmp_path, subcommand):
+    assert_fails(run_measure(tmp_path, subcommand, "absent.txt", *SUBCOMMANDS[subcommand]),
+                 "does not exist")
+
+
+@pytest.mark.parametrize("subcommand", SUBCOMMANDS)
+@pytest.mark.parametrize("kind", BROKEN_FILES)
+def test_broken_file_fails(tmp_path, subcommand, kind):
+    text, phrase = BROKEN_FILES[kind]
+    if subcommand in ("loopgain", "band") and kind == "two sweeps":
+        text = TWO_AC_SWEEPS
+    (tmp_path / "broken.txt").write_text(text)
+    assert_fails(run_measure(tmp_path, subcommand, "broken.txt", *SUBCOMMANDS[subcommand]),
+                 phrase)
+
+
+def test_help_names_every_subcommand():
+    result = subprocess.run([sys.executable, str(MEASURE), "--help"],
+                            capture_output=True, text=True)
+    assert result.returncode == 0
+    for subcommand in SUBCOMMANDS:
+        assert subcommand in result.stdout
+
+
+WAKE_DECK = """wake-up envelope
+* enable at 0.5 ms, envelope time constant 150 us, differential amplitude 0.1 V
+Bp outp 0 V = 0.9 + 0.05*(1-exp(-max(time-0.5e-3,0)/150e-6))*sin(2*pi*1e4*max(time-0.5e-3,0)+0.7)
+Bn outn 0 V = 0.9 - 0.05*(1-exp(-max(time-0.5e-3,0)/150e-6))*sin(2*pi*1e4*max(time-0.5e-3,0)+0.7)
+Rp outp 0 1k
+Rn outn 0 1k
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 0.2u 3.5m 0 0.2u
+wrdata wake.txt v(outp) v(outn)
+.endc
+.end
+"""
+
+
+def test_ngspice_wake(tmp_path):
+    run_ngspice(tmp_path, WAKE_DECK)
+    early = projected_wake_amplitude(0.1, 150e-6, 10e3, 0.7, 1e-3)
+    settled = projected_wake_amplitude(0.1, 150e-6, 10e3, 0.7, 3e-3)
+    figures = figures_of(run_measure(tmp_path, "wake", "wake.txt", "--frequency", 10e3,
+                                     "--enable-time", 0.5e-3, "--emf", 1e-3,
+                                     "--end-after", 1e-3))
+    assert figures["settle_err_pct"] == pytest.approx(100 * abs(early - settled) / settled,
+                                                      rel=0.01)
+    assert figures["gain_db"] == pytest.approx(40.0, abs=0.001)
+
+
+HD3_DECK = """third harmonic
+Bp outp 0 V = 0.05*sin(2*pi*1e4*time) + 0.0005*sin(2*pi*3e4*time+1)
+Bn outn 0 V = -0.05*sin(2*pi*1e4*time) - 0.0005*sin(2*pi*3e4*time+1)
+Rp outp 0 1k
+Rn outn 0 1k
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 0.1u 1m 0 0.1u
+wrdata hd3.txt v(outp)-v(outn)
+.endc
+.end
+"""
+
+
+def test_ngspice_hd3(tmp_path):
+    run_ngspice(tmp_path, HD3_DECK)
+    header = (tmp_path / "hd3.txt").read_text().splitlines()[0].split()
+    assert header == ["time", "v(outp)-v(outn)"]
+    figures = figures_of(run_measure(tmp_path, "hd3", "hd3.txt",
+                                     "--frequency", 10e3, "--cycles", 5))
+    assert figures["hd3_dbc"] == pytest.approx(-40.0, abs=0.02)
+    assert figures["hd3_fund_mv"] == pytest.approx(100.0, rel=1e-4)
+
+
+LOOP_DECK = """two-pole loop broken by a Tian probe
+* receiver with input resistance, two ideal poles, driver with output resistance
+Rin receiver 0 10k
+Einv n1 0 receiver 0 -1
+R1 n1 n2 1k
+C1 n2 0 {{1/(2*3.141592653589793*1e3*100)}}
+Egain n3 0 n2 0 1000
+R2 n3 n4 1k
+C2 n4 0 {{1/(2*3.141592653589793*1e3*200e3)}}
+Ebuffer n5 0 n4 0 1
+Rout n5 driver 1k
+{probe}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+ac dec 50 1 1e9
+alter iprobe acmag=1
+alter vprobe acmag=0
+ac dec 50 1 1e9
+let A = ac1.i(vprobe)
+let B = ac1.v({x})
+let tian_c = i(vprobe)
+let D = v({x})
+wrdata loop.txt A B tian_c D
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("x", ["driver", "receiver"])
+def test_ngspice_loopgain(tmp_path, x):
+    y = {"driver": "receiver", "receiver": "driver"}[x]
+    probe = f"Vprobe {x} {y} DC 0 AC 1\nIprobe 0 {x} DC 0 AC 0"
+    run_ngspice(tmp_path, LOOP_DECK.format(probe=probe, x=x))
+    crossover, margin = pole_loop_crossover(1000 * 10 / 11, (100.0, 200e3))
+    print(f"expected pm_deg = {margin:.4f}, crossover_hz = {crossover:.6g}")
+
+    figures = figures_of(run_measure(tmp_path, "loopgain", "loop.txt", "--name", "pm_deg"))
+    assert figures["pm_deg"] == pytest.approx(margin, abs=0.1)
+    assert figures["crossover_hz"] == pytest.approx(crossover, rel=0.005)
+
+
+BAND_DECK = """band-pass network
+Vin in 0 DC 0 AC 1
+C1 in a 1u
+R1 a 0 {1/(2*3.141592653589793*1e-6*150)}
+Ebuffer b 0 a 0 1
+R2 b outp 1k
+C2 outp 0 {1/(2*3.141592653589793*1e3*100e3)}
+Einvert outn 0 outp 0 -1
+.control
+set num_threads=1
+set wr_vecnames
+ac dec 40 10 1e6
+wrdata band.txt v(outp) v(outn)
+.endc
+.end
+"""
+
+
+def test_ngspice_band(tmp_path):
+    run_ngspice(tmp_path, BAND_DECK)
+    header = (tmp_path / "band.txt").read_text().splitlines()[0].split()
+    assert header == ["frequency", "v(outp)", "v(outp)", "frequency", "v(outn)", "v(outn)"]
+
+    def response_db(frequency):
+        s = 2j * math.pi * frequency
+        return gain_db((s / (TWO_PI * 150)) / (1 + s / (TWO_PI * 150)) / (1 + s / (TWO_PI * 100e3)))
+
+    expected = max(abs(response_db(300) - response_db(10e3)),
+                   abs(response_db(50e3) - response_db(10e3)))
+    figures = figures_of(run_measure(tmp_path, "band", "band.txt", "--low", 300,
+                                     "--high", 50e3, "--reference", 10e3))
+    assert figures["resp_dev_db"] == pytest.approx(expected, abs=0.003)
+
+
+SETTLE_DECK = """supply current of a load and a charging capacitor
+Vdd vdd 0 PWL(0 0 1n 1)
+Rload vdd 0 1k
+Rcharge vdd c 1k
+Ccharge c 0 10n
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 0.1u 200u 0 0.1u
+wrdata settle.txt i(vdd)
+.endc
+.end
+"""
+
+
+def test_ngspice_settle(tmp_path):
+    run_ngspice(tmp_path, SETTLE_DECK)
+    figures = figures_of(run_measure(tmp_path, "settle", "settle.txt", "--fraction", 0.01))
+    assert figures["t_settle_us"] == pytest.approx(10 * math.log(100), rel=0.002)
+
+
+# Operating point guard
+
+def test_operating_point_passes_a_direct_solution(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Doing analysis at TEMP = 27.000000\nNote: Transient op started\n"
+                   "measure: trusted operating point follows\n"
+                   "Doing analysis at TEMP = 27.000000\nNote: Starting dynamic gmin stepping\n"
+                   "Note: Dynamic gmin stepping completed\nDoing analysis at TEMP = 27.000000\n")
+    result = run_measure(tmp_path, "operating-point", "run.log")
+    print(result.stderr)
+    assert result.returncode == 0
+    assert "2 analyses" in result.stderr
+
+
+def test_operating_point_fails_on_pseudo_transient(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Doing analysis at TEMP = -40.000000\nmeasure: trusted operating point follows\n"
+                   "Doing analysis at TEMP = -40.000000\nWarning: source stepping failed\n"
+                   "Note: Transient op started\nNote: Transient op finished successfully\n")
+    result = run_measure(tmp_path, "operating-point", "run.log")
+    print(result.stderr)
+    assert result.returncode == 1
+    assert "pseudo-transient" in result.stderr
+
+
+def test_operating_point_fails_without_mark(tmp_path):
+    (tmp_path / "run.log").write_text("Doing analysis at TEMP = 27.000000\n")
+    result = run_measure(tmp_path, "operating-point", "run.log")
+    assert result.returncode == 1
+    assert "mark" in result.stderr
+
+
+def test_operating_point_fails_without_analysis(tmp_path):
+    (tmp_path / "run.log").write_text("Circuit: nothing\nmeasure: trusted operating point follows\n")
+    result = run_measure(tmp_path, "operating-point", "run.log")
+    assert result.returncode == 1
+
+
+def test_operating_point_fails_on_missing_log(tmp_path):
+    result = run_measure(tmp_path, "operating-point", "absent.log")
+    assert result.returncode == 1
