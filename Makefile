@@ -20,12 +20,13 @@ signoff:
 test:
 	python3 -m pytest -v tests
 
-# Run the shortest benches at the crossings outside the corners
+# Run the shortest benches at the crossing outside the corners, fast and hot at 1.14 V
+CROSSING_BENCHES = stab_ota stab_cmfb stab_bias supply noise wake
+
 crossings:
-	signoff sim $(CONFIG) stab_ota --corner fast --at vdd=1.14
-	signoff sim $(CONFIG) stab_cmfb --corner fast --at vdd=1.14
-	signoff sim $(CONFIG) stab_bias --corner fast --at vdd=1.14
-	signoff sim $(CONFIG) supply --corner fast --at vdd=1.14
+	for bench in $(CROSSING_BENCHES); do \
+		signoff sim $(CONFIG) $$bench --corner fast --at vdd=1.14 --samples 0 --out build/crossing_$$bench || exit 1; \
+	done
 
 clean:
 	rm -rf build spec
