@@ -61,31 +61,31 @@ xbase_wide bias base_wide vss rsil w=0.5u l=727.7u
 xemitter emitter_wide vss vss rsil w=2u l=185.3u
 
 * Replica sources PA and PB: large area for 0.5% current match, VSD(sat) under 0.15 V
-xsource_unit bias pgate vdd vdd sg13_lv_pmos w=200u l=2u ng=20 as=34p ad=34p ps=240u pd=240u
-xsource_wide wide pgate vdd vdd sg13_lv_pmos w=200u l=2u ng=20 as=34p ad=34p ps=240u pd=240u
+xsource_unit bias pgate vdd vdd sg13_lv_pmos w=200u l=2u ng=20 as=34p ad=34p ps=240u pd=240u $ 80 uA at Vov near 0.1 V, 800 um^2 for the match
+xsource_wide wide pgate vdd vdd sg13_lv_pmos w=200u l=2u ng=20 as=34p ad=34p ps=240u pd=240u $ same device as PA, placed beside it
 
 * Compensation across PB: 4 pF splits the poles, 10 kohm puts a zero near crossover
-xmiller zero pgate cap_cmim w=51.6u l=51.6u
-xzero wide zero vss rppd w=1u l=38.4u
+xmiller zero pgate cap_cmim w=51.6u l=51.6u $ 4 pF, crossover near 1.6 MHz
+xzero wide zero vss rppd w=1u l=38.4u $ 10 kohm, zero just above crossover
 
 * Error amplifier: NMOS pair in weak inversion, inputs near VBE
-xea_plus ea_mirror wide ea_tail vss sg13_lv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.7u pd=20.7u
-xea_minus ea_out bias ea_tail vss sg13_lv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.7u pd=20.7u
-xea_load_d ea_mirror ea_mirror vdd vdd sg13_lv_pmos w=4u l=2u as=1.4p ad=1.4p ps=8.7u pd=8.7u
-xea_load_o ea_out ea_mirror vdd vdd sg13_lv_pmos w=4u l=2u as=1.4p ad=1.4p ps=8.7u pd=8.7u
-xea_tail ea_tail ib_ea vss vss sg13_lv_nmos w=4u l=2u as=1.4p ad=1.4p ps=8.7u pd=8.7u
-xea_diode ib_ea ib_ea vss vss sg13_lv_nmos w=4u l=2u as=1.4p ad=1.4p ps=8.7u pd=8.7u
+xea_plus ea_mirror wide ea_tail vss sg13_lv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.7u pd=20.7u $ 2.5 uA in weak inversion, fits a 0.57 V input at 85 C
+xea_minus ea_out bias ea_tail vss sg13_lv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.7u pd=20.7u $ matches the other input
+xea_load_d ea_mirror ea_mirror vdd vdd sg13_lv_pmos w=4u l=2u as=1.4p ad=1.4p ps=8.7u pd=8.7u $ long L for the error amplifier's gain
+xea_load_o ea_out ea_mirror vdd vdd sg13_lv_pmos w=4u l=2u as=1.4p ad=1.4p ps=8.7u pd=8.7u $ same as the mirror diode
+xea_tail ea_tail ib_ea vss vss sg13_lv_nmos w=4u l=2u as=1.4p ad=1.4p ps=8.7u pd=8.7u $ 1:1 copy of the bias diode, 5 uA
+xea_diode ib_ea ib_ea vss vss sg13_lv_nmos w=4u l=2u as=1.4p ad=1.4p ps=8.7u pd=8.7u $ receives ib_ea, L of 2 um for a steady copy
 
 * Start-up: inject into QA until the copy of PA outruns the sink
-xstart bias kick vdd vdd sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.7u pd=2.7u
-xstart_sense kick pgate vdd vdd sg13_lv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.7u pd=20.7u
-xstart_sink kick ib_ea vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.7u pd=2.7u
+xstart bias kick vdd vdd sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.7u pd=2.7u $ a few uA into QA at most, enough to leave the zero state
+xstart_sense kick pgate vdd vdd sg13_lv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.7u pd=20.7u $ PA/20, 4 uA once the loop runs
+xstart_sink kick ib_ea vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.7u pd=2.7u $ quarter of ib_ea, 1.25 uA, so the injector stops near a third of the final current
 
 * Power-down switches
-xoff_gate pgate enable vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.7u pd=4.7u
-xoff_kick kick enable vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.7u pd=2.7u
-xoff_bias bias disable vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.7u pd=4.7u
-xoff_tail ib_ea disable vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.7u pd=2.7u
+xoff_gate pgate enable vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.7u pd=4.7u $ pulls the replica gates to vdd
+xoff_kick kick enable vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.7u pd=2.7u $ keeps the injector off in power-down
+xoff_bias bias disable vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.7u pd=4.7u $ pulls the base line to vss, so the pair and replicas carry nothing
+xoff_tail ib_ea disable vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.7u pd=2.7u $ holds the tail gate at vss
 
 * Estimated wire loads
 cwire_cp cp vss 150f

@@ -99,3 +99,41 @@ The wake bench is a 2.02 ms transient with a 0.5 us step limit. At the
 typical corner it took 44 s of wall time on one thread, measured by
 ``signoff sim signoff/wakeamp.toml wake --corner typical`` while seven other
 benches ran beside it. That is well under the 5 minutes the CI budget allows.
+
+Crossing outside the corners
+----------------------------
+
+Hot at low supply binds the OTA's input common mode, so the shortest benches
+were run once with fast transistors and bcs passives at 85 C and 1.14 V by
+``make crossings`` (schematic). Every row that the benches print was met there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure at fast, 1.14 V
+   * - stab_ota
+     - 79.6 deg at 788 kHz
+   * - stab_cmfb
+     - 78.0 deg at 310 kHz
+   * - stab_bias
+     - 63.3 deg at 1.87 MHz
+   * - supply
+     - 0.24 uA in power-down, 2.83 mW enabled
+   * - noise
+     - 1.08 nV/rtHz
+   * - wake
+     - 40.18 dB, HD3 -96.1 dBc
+
+The other crossings (slow transistors with bcs passives, fast transistors with
+wcs passives) were not run, because the locked corners pair each process with
+its own passive corner and ``signoff sim --at`` moves only the supply and the
+temperature.
+
+Plots
+-----
+
+``doc/plots/make_plots.py`` draws the gain against frequency at the three
+corners and the start of the wake transient from the last ``make signoff``
+run, into ``doc/plots/gain.png`` and ``doc/plots/wake.png``. Both come from
+the schematic.

@@ -1,0 +1,71 @@
+"""Datasheet plots of wakeamp."""
+
+import sys
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plot
+import numpy as np
+
+PROJECT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(PROJECT / "benches"))
+import measure  # noqa: E402
+
+RUNS = PROJECT / "build" / "signoff" / "wakeamp" / "spec"
+CORNERS = ["typical", "slow", "fast"]
+SOURCE = "signoff run signoff/wakeamp.toml, schematic"
+
+
+def read(bench, corner, name, analysis):
+    path = RUNS / bench / corner / name
+    if not path.exists():
+        raise SystemExit(f"make_plots: {path} is missing; run make signoff first")
+    print(f"make_plots: reading {path.relative_to(PROJECT)}", file=sys.stderr)
+    return measure.read_wrdata(str(path), analysis)
+
+
+def save(figure, name):
+    path = PROJECT / "doc" / "plots" / name
+    figure.savefig(path, dpi=80)
+    print(f"make_plots: wrote {path.relative_to(PROJECT)}", file=sys.stderr)
+
+
+def gain_plot():
+    figure, axes = plot.subplots(figsize=(6, 3.5))
+    for corner in CORNERS:
+        record = read("ac", corner, "ac.dat", "ac")
+        gain = measure.single_vector(record, None)
+        axes.semilogx(record.scale, 20 * np.log10(np.abs(gain)), label=corner)
+
+    # Mark the band of the response row
+    axes.axvspan(300, 50e3, color="0.9")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("gain to the loop EMF (dB)")
+    axes.set_title(f"Gain ({SOURCE})", fontsize=9)
+    axes.set_ylim(30, 42)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend()
+    figure.tight_layout()
+    save(figure, "gain.png")
+
+
+def wake_plot():
+    figure, axes = plot.subplots(figsize=(6, 3.5))
+    record = read("wake", "typical", "wake.dat", "tran")
+    output = measure.single_vector(record, None)
+
+    # Show the first 200 us, where the start-up happens
+    early = record.scale <= 200e-6
+    axes.plot(1e6 * record.scale[early], 1e3 * output[early], linewidth=0.8)
+    axes.axvline(20, color="0.5", linestyle="--")
+    axes.set_xlabel("time (us), EN rises at 20 us")
+    axes.set_ylabel("differential output (mV)")
+    axes.set_title("Wake-up, 1 mV EMF at 10 kHz, typical\n" + SOURCE, fontsize=9)
+    figure.tight_layout()
+    save(figure, "wake.png")
+
+
+if __name__ == "__main__":
+    gain_plot()
+    wake_plot()
