@@ -125,10 +125,10 @@ were run once with fast transistors and bcs passives at 85 C and 1.14 V by
    * - wake
      - 40.18 dB, HD3 -96.1 dBc
 
-The other crossings (slow transistors with bcs passives, fast transistors with
-wcs passives) were not run, because the locked corners pair each process with
-its own passive corner and ``signoff sim --at`` moves only the supply and the
-temperature.
+The other crossings (slow transistors at low supply and -40 C with bcs
+passives, fast transistors with wcs passives) have not been run yet. The
+locked corners pair each process with its own passive corner, so these need
+scratch decks of their own.
 
 Plots
 -----
