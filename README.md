@@ -52,6 +52,9 @@ and fast corners is given.
 | HD3 at 100 mV peak output (stretch) | -70 dBc or better | -74.9 dBc | slow |
 | Model against transistors | 0.5 dB or less | not built | |
 
+`doc/plots/gain.png` shows the gain against frequency at the three corners and
+`doc/plots/wake.png` the start of the wake transient, both from the same run.
+
 The output offset of the 20 mismatch samples spans -67 mV to +71 mV
 (sigma 40 mV), printed by the ac bench as `offset_mv`. It gates nothing.
 
