@@ -137,3 +137,23 @@ Plots
 corners and the start of the wake transient from the last ``make signoff``
 run, into ``doc/plots/gain.png`` and ``doc/plots/wake.png``. Both come from
 the schematic.
+
+Known weaknesses of this first cut
+----------------------------------
+
+These were seen in the block runs and gate no row. They are noted for the next
+pass over each block.
+
+- The OTA alone reads 6.7 to 7.2 nV/rtHz at 10 kHz at the three 85 C
+  crossings, above its own budget of 6 nV/rtHz (scratch stand-in bench of
+  wa_ota). The whole macro still reads 1.08 nV/rtHz at the fast corner in the
+  noise bench (schematic).
+- The OTA's input pair (3000/4 um per side) and its two 25 pF Miller
+  capacitors dominate its area.
+- The output offset over 20 mismatch samples has a sigma of 40 mV (ac bench,
+  schematic), against about 32 mV in the plan.
+- ib_ea and ib_ota move from -34% to +43% of their typical values over the
+  corners, as a constant-gm bias with rppd does (scratch run of wa_bias).
+- The OTA's output common mode sits up to 4.4 mV above the collector common
+  mode at the fast corner, so about 0.6 uA flows in R1 and R2 (scratch
+  stand-in bench of wa_ota).
