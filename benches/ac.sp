@@ -2,19 +2,19 @@ wakeamp gain referred to the loop EMF
 .include cells/wakeamp.spice
 .include benches/fixture.spice
 
-* Supply, enable high in DC and rising at 5 us in the seeding transient
+* Feed the supply, and EN high in DC but rising at 5 us in the seeding transient
 xsupply vdd bench_supply level={vdd}
 venable en_source 0 dc {vdd} pwl(0 0 5u 0 5.01u {vdd})
 renable en_source en 1k
 
-* Dummy loop with calibration injection
+* Connect the dummy loop and the calibration injection
 xdut vdd 0 en inp inn outp outn wakeamp
 rloop inp loop_middle 1
 lloop loop_middle inn 1m
 xcalibration inp inn cal_p cal_n bench_calibration
 vcal cal_p cal_n dc 0 ac 1
 
-* Modulator loads
+* Load the outputs as the modulator does
 xload outp outn bench_load
 
 

@@ -2,7 +2,7 @@ wakeamp auto-bias loop gain by Tian's probe
 .include cells/wakeamp.spice
 .include benches/fixture.spice
 
-* Supply, enable high in DC and rising at 5 us in the seeding transient
+* Feed the supply, and EN high in DC but rising at 5 us in the seeding transient
 xsupply vdd bench_supply level={vdd}
 venable en_source 0 dc {vdd} pwl(0 0 5u 0 5.01u {vdd})
 renable en_source en 1k
@@ -12,7 +12,7 @@ xdut vdd 0 en inp inn outp outn outp outn ea_out pgate wakeamp_open
 vprobe ea_out pgate dc 0 ac 1
 iprobe 0 ea_out dc 0 ac 0
 
-* Dummy loop and modulator loads
+* Add the dummy loop and the modulator loads
 rloop inp loop_middle 1
 lloop loop_middle inn 1m
 xload outp outn bench_load

@@ -2,19 +2,19 @@ wakeamp supply current in power-down and when enabled
 .include cells/wakeamp.spice
 .include benches/fixture.spice
 
-* Supply, enable rising at 100 us
+* Feed the supply, EN rising at 100 us
 xsupply vdd bench_supply level={vdd}
 venable en_source 0 pulse(0 {vdd} 100u 10n 10n 1 2)
 renable en_source en 1k
 
-* Dummy loop with an idle calibration network
+* Connect the dummy loop and an idle calibration network
 xdut vdd 0 en inp inn outp outn wakeamp
 rloop inp loop_middle 1
 lloop loop_middle inn 1m
 xcalibration inp inn cal_p cal_n bench_calibration
 vcal cal_p cal_n dc 0
 
-* Modulator loads
+* Load the outputs as the modulator does
 xload outp outn bench_load
 
 .control

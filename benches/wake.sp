@@ -2,21 +2,21 @@ wakeamp wake-up with a 1 mV EMF at 10 kHz
 .include cells/wakeamp.spice
 .include benches/fixture.spice
 
-* Supply, enable rising at 20 us
+* Feed the supply, EN rising at 20 us
 xsupply vdd bench_supply level={vdd}
 venable en_source 0 pulse(0 {vdd} 20u 10n 10n 1 2)
 renable en_source en 1k
 
-* Dummy loop, calibration source floating across it
+* Connect the dummy loop, with the calibration source floating across it
 xdut vdd 0 en inp inn outp outn wakeamp
 rloop inp loop_middle 1
 lloop loop_middle inn 1m
 xcalibration inp inn cal_p cal_n bench_calibration
 
-* EMF 1 mV peak: Vcal = EMF Rcal / (w La)
+* Drive a 1 mV peak EMF, Vcal = EMF Rcal / (w La)
 vcal cal_p cal_n dc 0 sin(0 0.159155 10k)
 
-* Modulator loads
+* Load the outputs as the modulator does
 xload outp outn bench_load
 
 .control

@@ -1,6 +1,6 @@
 * wakeamp input core
 
-* Four npn13G2 as separate instances, so that each keeps its own mismatch draw
+* Group four npn13G2 as separate instances, each with its own mismatch draw
 .subckt wa_hbt_quad c b e bn nx=1
 xq1 c b e bn npn13G2 Nx={nx} selft=0
 xq2 c b e bn npn13G2 Nx={nx} selft=0
@@ -8,7 +8,7 @@ xq3 c b e bn npn13G2 Nx={nx} selft=0
 xq4 c b e bn npn13G2 Nx={nx} selft=0
 .ends wa_hbt_quad
 
-* Eight quads, 32 instances
+* Group eight quads, 32 instances
 .subckt wa_hbt_block c b e bn nx=1
 x1 c b e bn wa_hbt_quad nx={nx}
 x2 c b e bn wa_hbt_quad nx={nx}
@@ -22,7 +22,7 @@ x8 c b e bn wa_hbt_quad nx={nx}
 
 .subckt wa_core vdd vss inp inn cp cn ib_ea enable disable ea_out pgate
 
-* Input pair, 128 x Nx=10 per side: 0.8 mA at the replica's density, area error averaged
+* Build the input pair, 128 x Nx=10 a side, 0.8 mA at the replica's density
 xpair_p1 cp inp vss vss wa_hbt_block nx=10
 xpair_p2 cp inp vss vss wa_hbt_block nx=10
 xpair_p3 cp inp vss vss wa_hbt_block nx=10
@@ -32,22 +32,22 @@ xpair_n2 cn inn vss vss wa_hbt_block nx=10
 xpair_n3 cn inn vss vss wa_hbt_block nx=10
 xpair_n4 cn inn vss vss wa_hbt_block nx=10
 
-* Loads, 500 ohm rsil: sets gm RL and drops 0.4 V at 27 C
+* Load the collectors with 500 ohm rsil, which sets gm RL and drops 0.4 V at 27 C
 xload_p vdd cp vss rsil w=2u l=142.3u
 xload_n vdd cn vss rsil w=2u l=142.3u
 
-* Base resistors, 1 kohm: 2 kohm across the loop keeps their noise at 0.2 nV/rtHz
+* Feed the bases through 1 kohm, whose noise through the loop is 0.2 nV/rtHz
 xbase_p bias inp vss rsil w=1u l=143.1u
 xbase_n bias inn vss rsil w=1u l=143.1u
 
-* Unit replica QA, 128 x Nx=1, diode-connected through M Rb so its base drop equals the pair's
+* Build the unit replica QA, 128 x Nx=1, diode-connected through M Rb so its base drop equals the pair's
 xunit_1 bias base_unit vss vss wa_hbt_block nx=1
 xunit_2 bias base_unit vss vss wa_hbt_block nx=1
 xunit_3 bias base_unit vss vss wa_hbt_block nx=1
 xunit_4 bias base_unit vss vss wa_hbt_block nx=1
 xbase_unit bias base_unit vss rsil w=0.5u l=727.7u
 
-* Wide replica QB, 100 x Nx=10: N = 1000/128
+* Build the wide replica QB, 100 x Nx=10, so N = 1000/128
 xwide_1 wide base_wide emitter_wide vss wa_hbt_block nx=10
 xwide_2 wide base_wide emitter_wide vss wa_hbt_block nx=10
 xwide_3 wide base_wide emitter_wide vss wa_hbt_block nx=10
@@ -57,18 +57,18 @@ xwide_q3 wide base_wide emitter_wide vss npn13G2 Nx=10 selft=0
 xwide_q4 wide base_wide emitter_wide vss npn13G2 Nx=10 selft=0
 xbase_wide bias base_wide vss rsil w=0.5u l=727.7u
 
-* Emitter resistor RE: I = VT ln N / RE, 80 uA
+* Set the replica current with RE, I = VT ln N / RE = 80 uA
 xemitter emitter_wide vss vss rsil w=2u l=185.3u
 
-* Replica sources PA and PB: large area for 0.5% current match, VSD(sat) under 0.15 V
+* Source the replicas from PA and PB, large for a 0.5% match, VSD(sat) under 0.15 V
 xsource_unit bias pgate vdd vdd sg13_lv_pmos w=200u l=2u ng=20 as=34p ad=34p ps=240u pd=240u $ 80 uA at Vov near 0.1 V, 800 um^2 for the match
 xsource_wide wide pgate vdd vdd sg13_lv_pmos w=200u l=2u ng=20 as=34p ad=34p ps=240u pd=240u $ same device as PA, placed beside it
 
-* Compensation across PB: 4 pF splits the poles, 10 kohm puts a zero near crossover
+* Compensate across PB, 4 pF to split the poles and 10 kohm for a zero near crossover
 xmiller zero pgate cap_cmim w=51.6u l=51.6u $ 4 pF, crossover near 1.6 MHz
 xzero wide zero vss rppd w=1u l=38.4u $ 10 kohm, zero just above crossover
 
-* Error amplifier: NMOS pair in weak inversion, inputs near VBE
+* Compare the replica collectors with an NMOS pair in weak inversion
 xea_plus ea_mirror wide ea_tail vss sg13_lv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.7u pd=20.7u $ 2.5 uA in weak inversion, fits a 0.57 V input at 85 C
 xea_minus ea_out bias ea_tail vss sg13_lv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.7u pd=20.7u $ matches the other input
 xea_load_d ea_mirror ea_mirror vdd vdd sg13_lv_pmos w=4u l=2u as=1.4p ad=1.4p ps=8.7u pd=8.7u $ long L for the error amplifier's gain
@@ -76,18 +76,18 @@ xea_load_o ea_out ea_mirror vdd vdd sg13_lv_pmos w=4u l=2u as=1.4p ad=1.4p ps=8.
 xea_tail ea_tail ib_ea vss vss sg13_lv_nmos w=4u l=2u as=1.4p ad=1.4p ps=8.7u pd=8.7u $ 1:1 copy of the bias diode, 5 uA
 xea_diode ib_ea ib_ea vss vss sg13_lv_nmos w=4u l=2u as=1.4p ad=1.4p ps=8.7u pd=8.7u $ receives ib_ea, L of 2 um for a steady copy
 
-* Start-up: inject into QA until the copy of PA outruns the sink
+* Start up by injecting into QA until the copy of PA outruns the sink
 xstart bias kick vdd vdd sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.7u pd=2.7u $ a few uA into QA at most, enough to leave the zero state
 xstart_sense kick pgate vdd vdd sg13_lv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.7u pd=20.7u $ PA/20, 4 uA once the loop runs
 xstart_sink kick ib_ea vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.7u pd=2.7u $ quarter of ib_ea, 1.25 uA, so the injector stops near a third of the final current
 
-* Power-down switches
+* Switch everything off in power-down
 xoff_gate pgate enable vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.7u pd=4.7u $ pulls the replica gates to vdd
 xoff_kick kick enable vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.7u pd=2.7u $ keeps the injector off in power-down
 xoff_bias bias disable vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.7u pd=4.7u $ pulls the base line to vss, so the pair and replicas carry nothing
 xoff_tail ib_ea disable vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.7u pd=2.7u $ holds the tail gate at vss
 
-* Estimated wire loads
+* Add estimated wire loads
 cwire_cp cp vss 150f
 cwire_cn cn vss 150f
 cwire_inp inp vss 100f

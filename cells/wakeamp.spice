@@ -1,22 +1,22 @@
 * wakeamp top level
 
-* Top with its two loops opened at ports, for the stability benches
+* Top level with its two loops opened at ports, for the stability benches
 .subckt wakeamp_open vdd vss en inp inn outp outn drive_p drive_n ea_out pgate
 
-* Bias, core and second stage
+* Place the bias, the core and the second stage
 xbias vdd vss en enable disable ib_ea ib_ota wa_bias
 xcore vdd vss inp inn cp cn ib_ea enable disable ea_out pgate wa_core
 xota vdd vss sum_p sum_n drive_p drive_n outp outn cp cn ib_ota enable disable wa_ota
 
-* Input resistors R1, rsil as RL so that R2/(R1 + RL) holds
+* Add the input resistors R1, rsil like RL so that R2/(R1 + RL) holds
 xinput_p cp sum_n vss rsil w=2u l=142.3u
 xinput_n cn sum_p vss rsil w=2u l=142.3u
 
-* Feedback resistors R2: stage gain 6.8 sets 40 dB with the core
+* Add the feedback resistors R2, a stage gain of 6.8 for 40 dB with the core
 xfeedback_p outp sum_n vss rsil w=2u l=1951.3u
 xfeedback_n outn sum_p vss rsil w=2u l=1951.3u
 
-* Estimated wire loads
+* Add estimated wire loads
 cwire_sum_p sum_p vss 30f
 cwire_sum_n sum_n vss 30f
 cwire_out_p outp vss 50f
