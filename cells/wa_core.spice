@@ -61,7 +61,7 @@ xbase_wide bias base_wide vss rsil w=0.5u l=727.7u
 xemitter emitter_wide vss vss rsil w=2u l=185.3u
 
 * Source the replicas from PA and PB, large for a 0.5% match, VSD(sat) under 0.15 V
-xsource_unit bias pgate vdd vdd sg13_lv_pmos w=200u l=2u ng=20 as=34p ad=34p ps=240u pd=240u $ 80 uA at Vov near 0.1 V, 800 um^2 for the match
+xsource_unit bias pgate vdd vdd sg13_lv_pmos w=200u l=2u ng=20 as=34p ad=34p ps=240u pd=240u $ 80 uA at a VSG of 0.48 V at typical, 400 um^2 of gate for the match
 xsource_wide wide pgate vdd vdd sg13_lv_pmos w=200u l=2u ng=20 as=34p ad=34p ps=240u pd=240u $ same device as PA, placed beside it
 
 * Compensate across PB, 4 pF to split the poles and 10 kohm for a zero near crossover
@@ -77,8 +77,8 @@ xea_tail ea_tail ib_ea vss vss sg13_lv_nmos w=4u l=2u as=1.4p ad=1.4p ps=8.7u pd
 xea_diode ib_ea ib_ea vss vss sg13_lv_nmos w=4u l=2u as=1.4p ad=1.4p ps=8.7u pd=8.7u $ receives ib_ea, L of 2 um for a steady copy
 
 * Start up by injecting into QA until the copy of PA outruns the sink
-xstart bias kick vdd vdd sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.7u pd=2.7u $ a few uA into QA at most, enough to leave the zero state
-xstart_sense kick pgate vdd vdd sg13_lv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.7u pd=20.7u $ PA/20, 4 uA once the loop runs
+xstart bias kick vdd vdd sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.7u pd=2.7u $ narrow and long, a small current into QA that leaves the zero state
+xstart_sense kick pgate vdd vdd sg13_lv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.7u pd=20.7u $ PA/20, up to 4 uA once the loop runs
 xstart_sink kick ib_ea vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.7u pd=2.7u $ quarter of ib_ea, 1.25 uA, so the injector stops near a third of the final current
 
 * Switch everything off in power-down
