@@ -2,10 +2,10 @@
 
 * Group four npn13G2 as separate instances, each with its own mismatch draw
 .subckt wa_hbt_quad c b e bn nx=1
-xq1 c b e bn npn13G2 Nx={nx} selft=0
-xq2 c b e bn npn13G2 Nx={nx} selft=0
-xq3 c b e bn npn13G2 Nx={nx} selft=0
-xq4 c b e bn npn13G2 Nx={nx} selft=0
+xq1 c b e bn npn13G2 Nx={nx}
+xq2 c b e bn npn13G2 Nx={nx}
+xq3 c b e bn npn13G2 Nx={nx}
+xq4 c b e bn npn13G2 Nx={nx}
 .ends wa_hbt_quad
 
 * Group eight quads, 32 instances
@@ -51,10 +51,10 @@ xbase_unit bias base_unit vss rsil w=0.5u l=727.7u
 xwide_1 wide base_wide emitter_wide vss wa_hbt_block nx=10
 xwide_2 wide base_wide emitter_wide vss wa_hbt_block nx=10
 xwide_3 wide base_wide emitter_wide vss wa_hbt_block nx=10
-xwide_q1 wide base_wide emitter_wide vss npn13G2 Nx=10 selft=0
-xwide_q2 wide base_wide emitter_wide vss npn13G2 Nx=10 selft=0
-xwide_q3 wide base_wide emitter_wide vss npn13G2 Nx=10 selft=0
-xwide_q4 wide base_wide emitter_wide vss npn13G2 Nx=10 selft=0
+xwide_q1 wide base_wide emitter_wide vss npn13G2 Nx=10
+xwide_q2 wide base_wide emitter_wide vss npn13G2 Nx=10
+xwide_q3 wide base_wide emitter_wide vss npn13G2 Nx=10
+xwide_q4 wide base_wide emitter_wide vss npn13G2 Nx=10
 xbase_wide bias base_wide vss rsil w=0.5u l=727.7u
 
 * Set the replica current with RE, I = VT ln N / RE = 80 uA
