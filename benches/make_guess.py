@@ -1,5 +1,6 @@
 """Operating-point seed for the small-signal benches."""
 
+import argparse
 import re
 import sys
 from pathlib import Path
@@ -8,10 +9,14 @@ PROJECT = Path(__file__).resolve().parents[1]
 CELLS = ["wa_core", "wa_ota", "wa_bias"]
 SUPPLIES = {"vdd", "vss", "0"}
 
-# Name each bench level by the path to wakeamp_open and its cells
+# Name each bench level by the subcircuit under test, its path and the bench's own nets
 LEVELS = {
-    "guess_top.spice": {"open": "xdut.xopen.", "top_nets": ["xdut.pgate", "inp", "inn", "outp", "outn"]},
-    "guess_open.spice": {"open": "xdut.", "top_nets": ["pgate", "inp", "inn", "outp", "outn"]},
+    "guess_top.spice": {"cell": "wakeamp_open", "path": "xdut.xopen.",
+                        "top_nets": ["xdut.pgate", "inp", "inn", "outp", "outn"]},
+    "guess_open.spice": {"cell": "wakeamp_open", "path": "xdut.",
+                         "top_nets": ["pgate", "inp", "inn", "outp", "outn"]},
+    "guess_core.spice": {"cell": "wa_core", "path": "xdut.",
+                         "top_nets": ["pgate", "inp", "inn", "cp", "cn"]},
 }
 
 
@@ -46,17 +51,15 @@ def inner_nets(ports, lines, known):
 
 
 def seeded_nets(level):
-    texts = [(PROJECT / "cells" / f"{cell}.spice").read_text() for cell in CELLS]
+    texts = [(PROJECT / "cells" / f"{cell}.spice").read_text() for cell in CELLS + ["wakeamp"]]
     known = subcircuits("\n".join(texts))
-    top = subcircuits((PROJECT / "cells" / "wakeamp.spice").read_text())
-    known.update(top)
-    ports, lines = top["wakeamp_open"]
-    nets = [level["open"] + net for net in inner_nets(ports, lines, known)]
+    ports, lines = known[level["cell"]]
+    nets = [level["path"] + net for net in inner_nets(ports, lines, known)]
     for line in lines:
         words = line.split()
         if words and words[0].startswith("x") and words[-1] in CELLS:
             cell_ports, cell_lines = known[words[-1]]
-            nets += [f"{level['open']}{words[0]}.{net}" for net in inner_nets(cell_ports, cell_lines, known)]
+            nets += [f"{level['path']}{words[0]}.{net}" for net in inner_nets(cell_ports, cell_lines, known)]
     return level["top_nets"] + nets
 
 
@@ -79,12 +82,19 @@ def seed_text(nets):
     return "\n".join(lines)
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write the operating-point seeds of the small-signal benches.")
+    parser.add_argument("--out", type=Path, default=PROJECT / "benches",
+                        help="folder for the seed files (default benches/)")
+    arguments = parser.parse_args(argv)
+    arguments.out.mkdir(parents=True, exist_ok=True)
+
+    # Write one seed file for each bench level
     for name, level in LEVELS.items():
         nets = seeded_nets(level)
-        path = PROJECT / "benches" / name
+        path = arguments.out / name
         path.write_text(seed_text(nets))
-        print(f"make_guess: {path.relative_to(PROJECT)} seeds {len(nets)} nets", file=sys.stderr)
+        print(f"make_guess: {path} seeds {len(nets)} nets", file=sys.stderr)
 
 
 if __name__ == "__main__":

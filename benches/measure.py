@@ -3,6 +3,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -12,6 +13,8 @@ POINTS_PER_PERIOD = 1024
 MIN_SAMPLES_PER_PERIOD_WAKE = 20
 MIN_SAMPLES_PER_PERIOD_HD3 = 60
 SETTLED_TAIL_FRACTION = 0.05
+BOLTZMANN_OVER_CHARGE = 8.617333262e-5
+ZERO_CELSIUS = 273.15
 
 OVERVIEW = """\
 You run this script after an ngspice bench, from the project's root, as
@@ -375,20 +378,97 @@ def settling_time(time, values, fraction):
         fail("the settled value is zero, so a relative band has no width")
     band = fraction * abs(settled)
 
-    deviation = values - settled
-    outside = np.abs(deviation) > band
+    outside = np.abs(values - settled) > band
     if np.any(outside[tail]):
         fail(f"the record ends outside the {100 * fraction:g}% band around "
              f"{settled:.6g}; it never settles within the record")
+    return band_entry_time(time, values, settled, band), settled
+
+
+def band_entry_time(time, values, centre, band):
+    """Time after which values stay within centre +- band, or None if the last point lies outside."""
+    deviation = values - centre
+    outside = np.abs(deviation) > band
+    if outside[-1]:
+        return None
     if not np.any(outside):
         progress("the record starts inside the band")
-        return time[0], settled
+        return time[0]
 
     # Find the last band re-entry
     k = int(np.flatnonzero(outside)[-1])
     edge = band if deviation[k] > 0 else -band
     weight = (edge - deviation[k]) / (deviation[k + 1] - deviation[k])
-    return time[k] + weight * (time[k + 1] - time[k]), settled
+    return time[k] + weight * (time[k + 1] - time[k])
+
+
+def thermal_voltage(temperature_c):
+    return BOLTZMANN_OVER_CHARGE * (temperature_c + ZERO_CELSIUS)
+
+
+def corner_temperature(given):
+    """Temperature in C from --temperature, else from SIGNOFF_TEMP."""
+    if given is not None:
+        return given
+    text = os.environ.get("SIGNOFF_TEMP")
+    if text is None:
+        fail("the temperature is unknown; set SIGNOFF_TEMP or give --temperature")
+    try:
+        temperature = float(text)
+    except ValueError:
+        fail(f"SIGNOFF_TEMP is '{text}', not a temperature in C")
+    if not -273.15 < temperature < 1000:
+        fail(f"SIGNOFF_TEMP is {text}, outside any physical temperature in C")
+    return temperature
+
+
+def startup_figures(time, current, drop, disable_time, enable_time, fraction,
+                    ideal_drop, tolerance):
+    """Settling of a supply ramp against the state after an EN toggle, and the working state."""
+    if not 0 < disable_time < enable_time:
+        fail("EN must fall after the start of the record and rise again after it falls")
+
+    # Take the reference after EN rises again
+    tail_start = time[-1] - SETTLED_TAIL_FRACTION * (time[-1] - time[0])
+    if tail_start <= enable_time:
+        fail(f"the last 5% of the record starts at {tail_start:.6g} s, before EN rises "
+             f"again at {enable_time:.6g} s; lengthen the run")
+    tail = time >= tail_start
+    if np.count_nonzero(tail) < 2:
+        fail("the last 5% of the record holds fewer than two points")
+    reference = time_weighted_mean(time[tail], current[tail])
+    if reference == 0:
+        fail("the supply current after the EN toggle is zero, so a relative band has no width")
+    band = fraction * abs(reference)
+    if np.any(np.abs(current[tail] - reference) > band):
+        fail(f"the supply current does not settle within {100 * fraction:g}% of "
+             f"{reference:.6g} A after the EN toggle")
+
+    # Check the working state after the toggle
+    drop_band = tolerance * ideal_drop
+    if np.any(np.abs(drop[tail] - ideal_drop) > drop_band):
+        fail(f"after the EN toggle the drop across RE is {1e3 * drop[-1]:.4g} mV against "
+             f"VT ln N = {1e3 * ideal_drop:.4g} mV, so the macro is not in its working state")
+
+    # Settle the ramp against the reference and the ideal drop
+    ramp = time <= disable_time
+    if np.count_nonzero(ramp) < 2:
+        fail(f"the record holds fewer than two points before EN falls at {disable_time:.6g} s")
+    ramp_time = time[ramp]
+    current_time = band_entry_time(ramp_time, current[ramp], reference, band)
+    if current_time is None:
+        fail(f"the supply ramp leaves the current at {current[ramp][-1]:.6g} A, not within "
+             f"{100 * fraction:g}% of the {reference:.6g} A reached after the EN toggle, "
+             "so the ramp left the macro in another state")
+    drop_time = band_entry_time(ramp_time, drop[ramp], ideal_drop, drop_band)
+    if drop_time is None:
+        fail(f"the supply ramp leaves the drop across RE at {1e3 * drop[ramp][-1]:.4g} mV "
+             f"against VT ln N = {1e3 * ideal_drop:.4g} mV, so the macro never reached "
+             "its working state")
+    progress(f"current settled at {1e6 * current_time:.4g} us to {reference:.6g} A, "
+             f"drop across RE at {1e6 * drop_time:.4g} us to "
+             f"{1e3 * drop[ramp][-1]:.4g} mV against {1e3 * ideal_drop:.4g} mV")
+    return max(current_time, drop_time), drop[ramp][-1]
 
 
 def run_wake(arguments):
@@ -458,11 +538,45 @@ def run_settle(arguments):
     report(arguments.name, 1e6 * settle_time)
 
 
+def run_startup(arguments):
+    if not 0 < arguments.fraction < 1 or not 0 < arguments.tolerance < 1:
+        fail("--fraction and --tolerance must lie between 0 and 1")
+    if arguments.emitter_ratio <= 1:
+        fail("--emitter-ratio must be above 1")
+    temperature = corner_temperature(arguments.temperature)
+    ideal_drop = thermal_voltage(temperature) * math.log(arguments.emitter_ratio)
+    progress(f"VT ln N = {1e3 * ideal_drop:.4g} mV at {temperature:g} C")
+
+    record = read_wrdata(arguments.file, "tran")
+    current = single_vector(record, arguments.current)
+    drop = single_vector(record, arguments.drop)
+    settle_time, final_drop = startup_figures(
+        record.scale, current, drop, arguments.disable_time, arguments.enable_time,
+        arguments.fraction, ideal_drop, arguments.tolerance)
+    report(arguments.name, 1e6 * settle_time)
+    report("re_drop_mv", 1e3 * final_drop)
+
+
 TRUSTED_MARK = "measure: trusted operating point follows"
+
+
+MISSING_NODESET = re.compile(r"Nodeset on non-existent node - ([^\s,]+)")
+MISSING_VECTOR = re.compile(r"vector ([^\s,]+) is not available or has zero length")
 
 
 def operating_point_count(text):
     """Count the analyses after the seeding mark of an ngspice log, failing on a pseudo-transient one."""
+
+    # Fail on a seed that names a missing net
+    # ngspice 45 only warns about both, and a failed let leaves the last guess in place.
+    for pattern, what in ((MISSING_NODESET, "a nodeset"), (MISSING_VECTOR, "an expression")):
+        missing = sorted(set(pattern.findall(text)))
+        if missing:
+            fail(f"{what} names {', '.join(missing)}, which the netlist lacks; "
+                 "run benches/make_guess.py again or label the net in the layout")
+    if "circuit not parsed" in text:
+        fail("ngspice could not parse the seeded circuit")
+
     if TRUSTED_MARK not in text:
         fail(f"the log lacks the mark '{TRUSTED_MARK}', so the seeded solution never ran")
     trusted = text.split(TRUSTED_MARK, 1)[1]
@@ -645,15 +759,63 @@ It fails when any point of the last 5% lies outside that band.
     settle.add_argument("--vector", help="name of the current, when the file holds several")
     settle.set_defaults(run=run_settle)
 
+    startup = commands.add_parser(
+        "startup", formatter_class=formatter,
+        help="start-up from a supply ramp, checked against an EN toggle and the working state",
+        description="""\
+You give a transient that ramps the supply with EN high, then takes EN low
+at T_OFF and high again at T_ON, written for instance with
+  wrdata startup.txt supply_current re_drop
+where re_drop is the drop across RE, the emitter resistor of the wide
+replica. The reference current is the time-weighted mean over the last 5%
+of the record, which must start after T_ON. The working state is a drop
+across RE within TOLERANCE of VT ln N, with VT at the corner's temperature
+(SIGNOFF_TEMP, or --temperature). The script prints
+
+  NAME         the later of two times before T_OFF: the time after which the
+               supply current stays within FRACTION of the reference, and
+               the time after which the drop across RE stays within
+               TOLERANCE of VT ln N, in us
+  re_drop_mv   the drop across RE at T_OFF
+
+It fails when the current or the drop at the end of the record lies outside
+its band, so that the macro did not start after the toggle either, and when
+the current or the drop at T_OFF lies outside its band, so that the ramp
+left the macro in another state.
+""")
+    startup.add_argument("file")
+    startup.add_argument("--disable-time", type=float, required=True,
+                         help="time T_OFF at which EN falls, in s")
+    startup.add_argument("--enable-time", type=float, required=True,
+                         help="time T_ON at which EN rises again, in s")
+    startup.add_argument("--emitter-ratio", type=float, required=True,
+                         help="emitter ratio N of the replicas")
+    startup.add_argument("--fraction", type=float, default=0.01,
+                         help="half-width of the current band, relative (default 0.01)")
+    startup.add_argument("--tolerance", type=float, default=0.05,
+                         help="half-width of the drop band, relative to VT ln N (default 0.05)")
+    startup.add_argument("--temperature", type=float,
+                         help="temperature in C, when SIGNOFF_TEMP is not set")
+    startup.add_argument("--current", default="supply_current",
+                         help="name of the supply current (default supply_current)")
+    startup.add_argument("--drop", default="re_drop",
+                         help="name of the drop across RE (default re_drop)")
+    startup.add_argument("--name", default="t_settle_us",
+                         help="name of the figure (default t_settle_us)")
+    startup.set_defaults(run=run_startup)
+
     operating_point = commands.add_parser(
         "operating-point", formatter_class=formatter,
         help="fail when ngspice fell back to a pseudo-transient operating point",
         description="""\
 You give the ngspice log of a deck whose small-signal analyses (ac, noise)
-rest on an operating point seeded by benches/guess_top.spice or
-guess_open.spice. The script prints no figure. It fails when the log lacks
+rest on an operating point seeded by benches/guess_top.spice,
+guess_open.spice or guess_core.spice. The script prints no figure. It fails when the log lacks
 the seeding mark, or when after that mark an operating point fell back to
-the pseudo-transient method, did not converge, or no analysis ran.
+the pseudo-transient method, did not converge, or no analysis ran. It also
+fails when anywhere in the log a nodeset or an expression names a net that
+the netlist lacks, or the circuit could not be parsed, because ngspice only
+warns about a nodeset on a missing net.
 """)
     operating_point.add_argument("file")
     operating_point.set_defaults(run=run_operating_point)

@@ -392,12 +392,133 @@ def test_settle_fails_on_several_vectors(tmp_path):
     assert_fails(run_measure(tmp_path, "settle", "settle.txt"), "--vector")
 
 
+# Start-up against an EN toggle and the working state
+
+DISABLE_TIME = 520e-6
+ENABLE_TIME = 570e-6
+EMITTER_RATIO = 1000 / 128
+STARTUP_OPTIONS = ["--disable-time", DISABLE_TIME, "--enable-time", ENABLE_TIME,
+                   "--emitter-ratio", EMITTER_RATIO]
+
+
+def ideal_drop(temperature_c):
+    return 8.617333262e-5 * (temperature_c + 273.15) * math.log(EMITTER_RATIO)
+
+
+def start(time, begin, final, tau):
+    """Exponential approach from zero to final, beginning at begin."""
+    elapsed = np.maximum(time - begin, 0.0)
+    return final * (1 - np.exp(-elapsed / tau))
+
+
+def write_startup(path, ramp_current, ramp_drop, toggle_current, toggle_drop,
+                  current_tau=5e-6, drop_tau=5e-6, ramp_current_tau=None):
+    """A supply ramp, EN low from DISABLE_TIME to ENABLE_TIME, then a second start."""
+    time = uneven_time(0.0, 800e-6, 0.05e-6, 0.2e-6)
+    off = (time > DISABLE_TIME) & (time <= ENABLE_TIME)
+    after = time > ENABLE_TIME
+    current = np.where(after, start(time, ENABLE_TIME, toggle_current, current_tau),
+                       start(time, 0.0, ramp_current, ramp_current_tau or current_tau))
+    drop = np.where(after, start(time, ENABLE_TIME, toggle_drop, drop_tau),
+                    start(time, 0.0, ramp_drop, drop_tau))
+    current[off] = 1e-9
+    drop[off] = 0.0
+    write_wrdata(path, "time", time, {"supply_current": current, "re_drop": drop})
+
+
+def run_startup(folder, temperature="27", *extra):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    environment.pop("SIGNOFF_TEMP", None)
+    if temperature is not None:
+        environment["SIGNOFF_TEMP"] = temperature
+    command = [sys.executable, str(MEASURE), "startup", "startup.txt",
+               *[str(argument) for argument in STARTUP_OPTIONS + list(extra)]]
+    print("running", " ".join(command[2:]), "at SIGNOFF_TEMP", temperature)
+    return subprocess.run(command, cwd=PROJECT, env=environment,
+                          capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("current_tau, drop_tau", [(10e-6, 2e-6), (2e-6, 20e-6)])
+def test_startup_takes_the_later_settling(tmp_path, current_tau, drop_tau):
+    drop = ideal_drop(27)
+    write_startup(tmp_path / "startup.txt", 2e-3, drop, 2e-3, drop, current_tau, drop_tau)
+
+    # Current within 1% after tau ln 100, drop within 5% after tau ln 20
+    expected_us = 1e6 * max(current_tau * math.log(100), drop_tau * math.log(20))
+    figures = figures_of(run_startup(tmp_path))
+    assert figures["t_settle_us"] == pytest.approx(expected_us, rel=0.005)
+    assert figures["re_drop_mv"] == pytest.approx(1e3 * drop, rel=1e-6)
+
+
+def test_startup_takes_the_drop_at_the_corner_temperature(tmp_path):
+    drop = ideal_drop(-40)
+    write_startup(tmp_path / "startup.txt", 1.7e-3, drop, 1.7e-3, drop)
+    figures = figures_of(run_startup(tmp_path, "-40"))
+    assert figures["re_drop_mv"] == pytest.approx(41.30, abs=0.01)
+    assert_fails(run_startup(tmp_path, "27"), "working state")
+
+
+def test_startup_fails_on_a_dead_start_that_the_toggle_repeats(tmp_path):
+    write_startup(tmp_path / "startup.txt", 0.2e-3, 1e-8, 0.2e-3, 1e-8)
+    assert_fails(run_startup(tmp_path), "working state")
+
+
+def test_startup_fails_on_a_dead_ramp_that_the_toggle_starts(tmp_path):
+    drop = ideal_drop(27)
+    write_startup(tmp_path / "startup.txt", 0.2e-3, 1e-8, 2e-3, drop)
+    assert_fails(run_startup(tmp_path), "another state")
+
+
+def test_startup_fails_on_a_start_that_the_toggle_loses(tmp_path):
+    drop = ideal_drop(27)
+    write_startup(tmp_path / "startup.txt", 2e-3, drop, 0.3e-3, 1e-8)
+    assert_fails(run_startup(tmp_path), "after the EN toggle")
+
+
+def test_startup_fails_on_a_shifted_working_state(tmp_path):
+    drop = 1.08 * ideal_drop(27)
+    write_startup(tmp_path / "startup.txt", 2.4e-3, drop, 2.4e-3, drop)
+    assert_fails(run_startup(tmp_path), "working state")
+
+
+def test_startup_fails_on_a_drop_of_swapped_sign(tmp_path):
+    drop = ideal_drop(27)
+    write_startup(tmp_path / "startup.txt", 2e-3, -drop, 2e-3, -drop)
+    assert_fails(run_startup(tmp_path), "working state")
+
+
+def test_startup_fails_when_the_ramp_settles_too_late_for_the_record(tmp_path):
+    drop = ideal_drop(27)
+    write_startup(tmp_path / "startup.txt", 2e-3, drop, 2e-3, drop, ramp_current_tau=200e-6)
+    assert_fails(run_startup(tmp_path), "another state")
+
+
+def test_startup_fails_when_the_record_ends_too_soon(tmp_path):
+    drop = ideal_drop(27)
+    write_startup(tmp_path / "startup.txt", 2e-3, drop, 2e-3, drop)
+    assert_fails(run_startup(tmp_path, "27", "--enable-time", 790e-6), "lengthen")
+
+
+@pytest.mark.parametrize("temperature, phrase", [(None, "SIGNOFF_TEMP"), ("hot", "not a temperature")])
+def test_startup_fails_without_a_temperature(tmp_path, temperature, phrase):
+    drop = ideal_drop(27)
+    write_startup(tmp_path / "startup.txt", 2e-3, drop, 2e-3, drop)
+    assert_fails(run_startup(tmp_path, temperature), phrase)
+
+
+def test_startup_fails_without_the_drop(tmp_path):
+    time = np.linspace(0.0, 800e-6, 801)
+    write_wrdata(tmp_path / "startup.txt", "time", time, {"supply_current": np.ones_like(time)})
+    assert_fails(run_startup(tmp_path), "re_drop")
+
+
 SUBCOMMANDS = {
     "wake": ["--frequency", 10e3, "--enable-time", 0.0, "--emf", 1e-3],
     "hd3": ["--frequency", 10e3, "--cycles", 2],
     "loopgain": ["--name", "pm_deg"],
     "band": ["--low", 300, "--high", 50e3, "--reference", 10e3],
     "settle": ["--fraction", 0.01],
+    "startup": STARTUP_OPTIONS + ["--temperature", 27],
 }
 
 BROKEN_FILES = {
@@ -596,6 +717,34 @@ def test_ngspice_settle(tmp_path):
     assert figures["t_settle_us"] == pytest.approx(10 * math.log(100), rel=0.002)
 
 
+STARTUP_DECK = """supply step, EN toggle and a drop that follows a charging capacitor
+Vstep supply 0 PWL(0 0 1n 1 520u 1 520.001u 0 570u 0 570.001u 1)
+Rload supply 0 1k
+Rcharge supply c 1k
+Ccharge c 0 10n
+Bdrop drop 0 V = 0.05317*v(c)
+Rdrop drop 0 1k
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 0.1u 800u 0 0.1u
+let supply_current = -i(vstep)
+let re_drop = v(drop)
+wrdata startup.txt supply_current re_drop
+.endc
+.end
+"""
+
+
+def test_ngspice_startup(tmp_path):
+    run_ngspice(tmp_path, STARTUP_DECK)
+
+    # Settle the charging current, 1 mA exp(-t/10 us), to 1% of the load's 1 mA
+    figures = figures_of(run_startup(tmp_path))
+    assert figures["t_settle_us"] == pytest.approx(10 * math.log(100), rel=0.01)
+
+
 # Operating point guard
 
 def test_operating_point_passes_a_direct_solution(tmp_path):
@@ -637,3 +786,18 @@ def test_operating_point_fails_without_analysis(tmp_path):
 def test_operating_point_fails_on_missing_log(tmp_path):
     result = run_measure(tmp_path, "operating-point", "absent.log")
     assert result.returncode == 1
+
+
+CASES = PROJECT / "tests" / "cases"
+
+
+@pytest.mark.parametrize("case, phrase", [
+    ("seed_missing_net.log", "xdut.xopen.xcore.kick_missing"),
+    ("seed_missing_nodeset.log", "a nodeset names xdut.kick,"),
+    ("seed_missing_vector.log", "an expression names xdut.xopen.xcore.kick,"),
+])
+def test_operating_point_fails_on_a_seed_of_a_missing_net(case, phrase):
+    result = run_measure(CASES, "operating-point", case)
+    print(result.stderr)
+    assert result.returncode == 1
+    assert phrase in result.stderr
