@@ -45,7 +45,10 @@ xunit_1 bias base_unit vss vss wa_hbt_block nx=1
 xunit_2 bias base_unit vss vss wa_hbt_block nx=1
 xunit_3 bias base_unit vss vss wa_hbt_block nx=1
 xunit_4 bias base_unit vss vss wa_hbt_block nx=1
-xbase_unit bias base_unit vss rsil w=0.5u l=727.7u
+xbase_unit1 bias unit_tap1 vss rsil w=0.5u l=180.94u $ four segments interleaved with QB's, 727.7 um less the end terms of three
+xbase_unit2 unit_tap1 unit_tap2 vss rsil w=0.5u l=180.94u
+xbase_unit3 unit_tap2 unit_tap3 vss rsil w=0.5u l=180.94u
+xbase_unit4 unit_tap3 base_unit vss rsil w=0.5u l=180.94u
 
 * Build the wide replica QB, 100 x Nx=10, so N = 1000/128
 xwide_1 wide base_wide emitter_wide vss wa_hbt_block nx=10
@@ -55,7 +58,10 @@ xwide_q1 wide base_wide emitter_wide vss npn13G2 Nx=10
 xwide_q2 wide base_wide emitter_wide vss npn13G2 Nx=10
 xwide_q3 wide base_wide emitter_wide vss npn13G2 Nx=10
 xwide_q4 wide base_wide emitter_wide vss npn13G2 Nx=10
-xbase_wide bias base_wide vss rsil w=0.5u l=727.7u
+xbase_wide1 bias wide_tap1 vss rsil w=0.5u l=180.94u $ same segments as QA's
+xbase_wide2 wide_tap1 wide_tap2 vss rsil w=0.5u l=180.94u
+xbase_wide3 wide_tap2 wide_tap3 vss rsil w=0.5u l=180.94u
+xbase_wide4 wide_tap3 base_wide vss rsil w=0.5u l=180.94u
 
 * Set the replica current with RE, I = VT ln N / RE = 80 uA
 xemitter emitter_wide vss vss rsil w=2u l=185.3u
@@ -87,12 +93,4 @@ xoff_kick kick enable vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.7
 xoff_bias bias disable vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.7u pd=4.7u $ pulls the base line to vss, so the pair and replicas carry nothing
 xoff_tail ib_ea disable vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.7u pd=2.7u $ holds the tail gate at vss
 
-* Add estimated wire loads
-cwire_cp cp vss 150f
-cwire_cn cn vss 150f
-cwire_inp inp vss 100f
-cwire_inn inn vss 100f
-cwire_bias bias vss 100f
-cwire_wide wide vss 50f
-cwire_gate pgate vss 30f
 .ends wa_core

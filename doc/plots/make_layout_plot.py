@@ -1,0 +1,52 @@
+"""Layout plot of wa_core"""
+
+import os
+
+import pya
+
+# Take the files from klayout -rd gds=... -rd png=...
+gds = globals().get("gds", "build/gds/wa_core.gds")
+png = globals().get("png", "doc/plots/layout.png")
+width = 1000
+
+LAYERS = [
+    ("NWell", 31, 0, 0xd8c8a8, 1),
+    ("Activ", 1, 0, 0x2e8b57, 0),
+    ("GatPoly", 5, 0, 0xc03030, 0),
+    ("Metal1", 8, 0, 0x3a6fd8, 2),
+    ("Metal2", 10, 0, 0xb060c0, 2),
+    ("Metal3", 30, 0, 0xe09020, 2),
+    ("Metal4", 50, 0, 0x40a0a0, 1),
+    ("Metal5", 67, 0, 0x806040, 3),
+    ("MIM", 36, 0, 0xe0c040, 1),
+    ("TopMetal1", 126, 0, 0x909090, 3),
+]
+
+if not os.path.exists(gds):
+    raise SystemExit("no layout at %s, run make layout first" % gds)
+
+print("plotting %s" % gds)
+view = pya.LayoutView()
+view.load_layout(gds, False)
+view.max_hier()
+view.clear_layers()
+
+# Draw the main layers in light colours on white
+for name, layer, datatype, colour, dither in LAYERS:
+    props = pya.LayerPropertiesNode()
+    props.name = name
+    props.source = "%d/%d@1" % (layer, datatype)
+    props.fill_color = colour
+    props.frame_color = colour
+    props.dither_pattern = dither
+    props.transparent = True
+    view.insert_layer(view.end_layers(), props)
+
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
+view.zoom_fit()
+box = view.box()
+height = int(width * box.height() / box.width())
+view.save_image(png, width, height)
+print("wrote %s, %d by %d px, %d bytes" % (png, width, height, os.path.getsize(png)))

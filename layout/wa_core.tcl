@@ -1,0 +1,612 @@
+# wa_core layout
+
+# Size the arrays
+set pair_columns 16     ;# pair devices in a row, Nx=10
+set pair_rows 16        ;# rows of the pair, P and N in ABBA order
+set wide_columns 10     ;# QB devices in a row, Nx=10
+set mixed_rows 4        ;# rows of QA and QB on each side of the pair, then one of QB alone
+set unit_slots 4        ;# slots of QA on each end of a mixed row, two Nx=1 each
+
+# Set the array pitch
+set slot_pitch 27.0
+set row_pitch 11.0
+
+# Split the replica base resistors
+set base_segments 4
+set base_segment_length 180.94   ;# 727.7 um less the end terms of three more segments
+
+set output build/gds/wa_core.gds
+
+units microns
+snap internal
+drc off
+gds readonly true
+gds rescale false
+gds read build/gds/npn13G2_nx10.gds
+gds read build/gds/npn13G2_nx1.gds
+load wa_core -silent
+select top cell
+
+# Paint a box on the grid
+proc on_grid {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
+proc paint_box {layer x1 y1 x2 y2} {
+    box values [on_grid $x1] [on_grid $y1] [on_grid $x2] [on_grid $y2]
+    paint $layer
+}
+
+# Stack vias on one area
+proc paint_vias {layers x1 y1 x2 y2} {
+    foreach layer $layers {
+        paint_box $layer $x1 $y1 $x2 $y2
+    }
+}
+
+# Label a net, as a port where asked
+proc net_label {name layer x1 y1 x2 y2 {is_port 0}} {
+    box values [on_grid $x1] [on_grid $y1] [on_grid $x2] [on_grid $y2]
+    label $name c $layer
+    if {$is_port} {
+        port make
+    }
+}
+
+# Place a cell by its origin
+proc place {cell x y} {
+    return [getcell $cell child 0 0 parent [on_grid $x]um [on_grid $y]um]
+}
+
+# Make a generated device and keep only its cell
+proc device_cell {type params} {
+    box values 0 0 0 0
+    set instance [magic::gencell_create $type sg13g2 $params]
+    set cell [instance list celldef $instance]
+    select cell $instance
+    delete
+    select clear
+    return $cell
+}
+
+# Stack the buses above the array
+set bus_names {vss cp inp inn cn bias base_unit wide base_wide emitter_wide
+    vdd pgate ea_out ea_mirror ea_tail ib_ea kick enable disable zero}
+set port_names {vdd vss inp inn cp cn ib_ea enable disable ea_out pgate}
+set bus_pitch 3.0
+set bus_width 1.6
+set slots [expr {$pair_columns + 2}]
+set rows [expr {$pair_rows + 2 * $mixed_rows + 2}]
+set array_width [expr {$slots * $slot_pitch}]
+set array_height [expr {$rows * $row_pitch}]
+set bus_base [expr {$array_height + 12.0}]
+set index 0
+foreach name $bus_names {
+    set bus_y($name) [expr {$bus_base + $index * $bus_pitch}]
+    set bus_left($name) 1e9
+    set bus_right($name) -1e9
+    incr index
+}
+set bus_top [expr {$bus_base + $index * $bus_pitch}]
+set tier_base [expr {$bus_top + 8.0}]
+
+if {$slots != $wide_columns + 2 * $unit_slots} {
+    error "a mixed row must fill the pair row's $slots slots"
+}
+
+# Stretch a bus to a connection
+proc reach {net x1 x2} {
+    global bus_left bus_right
+    if {$x1 < $bus_left($net)} {set bus_left($net) $x1}
+    if {$x2 > $bus_right($net)} {set bus_right($net) $x2}
+}
+
+# Drop a Metal4 line from a point down to its bus
+proc drop {net x y {width 0.6}} {
+    global bus_y bus_width
+    set half [expr {$width / 2.0}]
+    paint_box metal4 [expr {$x - $half}] [expr {$bus_y($net) + 0.1}] [expr {$x + $half}] $y
+    paint_vias via3 [expr {$x - $half}] [expr {$bus_y($net) + 0.1}] [expr {$x + $half}] [expr {$bus_y($net) + $bus_width - 0.1}]
+    reach $net [expr {$x - $half}] [expr {$x + $half}]
+}
+
+# Raise a Metal2 line from the array to its bus
+proc rise {net x1 x2 y} {
+    global bus_y bus_width
+    paint_box metal2 $x1 $y $x2 [expr {$bus_y($net) + $bus_width}]
+    paint_vias via2 $x1 [expr {$bus_y($net) + 0.1}] $x2 [expr {$bus_y($net) + $bus_width - 0.1}]
+    reach $net $x1 $x2
+}
+
+# Span the emitters of the kit's npn13G2 from its first one
+set npn_span(1) 0.0
+set npn_span(10) 16.65
+
+# Find a slot and a row
+proc slot_left {slot} {
+    global slot_pitch
+    return [expr {$slot * $slot_pitch}]
+}
+
+proc row_origin {row} {
+    global row_pitch
+    return [expr {$row * $row_pitch + 3.33}]
+}
+
+# Place the devices of one run and return their emitter origins
+proc place_run {kind first_slot last_slot row} {
+    set y [row_origin $row]
+    set origins {}
+    for {set slot $first_slot} {$slot <= $last_slot} {incr slot} {
+        set left [slot_left $slot]
+        if {$kind eq "wide"} {
+            place npn13G2_nx10 [expr {$left + 3.35}] $y
+            lappend origins [expr {$left + 3.35}]
+        } else {
+            foreach offset {4.925 18.425} {
+                place npn13G2_nx1 [expr {$left + $offset}] $y
+                lappend origins [expr {$left + $offset}]
+            }
+        }
+    }
+    return $origins
+}
+
+# Strap a run's emitters on Metal3
+proc strap_emitters {origins nx y} {
+    global npn_span
+    foreach x $origins {
+        paint_vias via2 [expr {$x - 0.8}] [expr {$y - 0.66}] [expr {$x + $npn_span($nx) + 0.8}] [expr {$y + 0.645}]
+    }
+    set left [expr {[lindex $origins 0] - 0.925}]
+    set right [expr {[lindex $origins end] + $npn_span($nx) + 0.925}]
+    paint_box metal3 $left [expr {$y - 0.785}] $right [expr {$y + 0.77}]
+    return [list $left $right]
+}
+
+# Run the collector and base lines of a run on Metal1
+proc run_lines {origins nx y} {
+    global npn_span
+    set first [expr {[lindex $origins 0] - 0.975}]
+    set last [expr {[lindex $origins end] + $npn_span($nx) + 0.975}]
+    set collector_bottom [expr {$nx == 1 ? 1.01 : 1.02}]
+    paint_box metal1 $first [expr {$y + $collector_bottom}] $last [expr {$y + 2.2}]
+    paint_box metal1 $first [expr {$y - 1.9}] $last [expr {$y - 1.02}]
+    return [list $first $last]
+}
+
+# Assign the lines in the gaps between slots, left to right
+set gap_lines(1) {bias base_unit}
+set gap_lines(15) {base_unit bias}
+set gap_lines(2) {cp inp inn cn}
+set gap_lines(14) {cn inn inp cp}
+set gap_lines(5) {wide base_wide emitter_wide}
+set gap_lines(11) {emitter_wide base_wide wide}
+set gap_lines(7) {cp inp inn cn}
+set gap_lines(9) {cn inn inp cp}
+set gap_lines(0) {vss vss vss vss}
+set gap_lines(16) {vss vss vss vss}
+set gap_lines(4) {vss vss}
+set gap_lines(12) {vss vss}
+
+# Find a gap line
+proc line_x {gap index} {
+    set left [expr {[slot_left $gap] + 21.95 + 1.8 * $index}]
+    return [list $left [expr {$left + 1.0}]]
+}
+
+# Test a gap line against a run
+proc inside {x1 x2 extent} {
+    return [expr {$x1 >= [lindex $extent 0] && $x2 <= [lindex $extent 1]}]
+}
+
+# Connect a run to the gap lines it crosses
+proc tap_lines {line_extent strap_extent y collector base emitter} {
+    global gap_lines line_bottom
+    foreach gap [array names gap_lines] {
+        set index 0
+        foreach net $gap_lines($gap) {
+            lassign [line_x $gap $index] x1 x2
+            incr index
+            set key $gap,[expr {$index - 1}]
+            set bottom [expr {$y - 2.4}]
+            if {$net eq $collector && [inside $x1 $x2 $line_extent]} {
+                paint_vias via1 [expr {$x1 + 0.1}] [expr {$y + 1.12}] [expr {$x2 - 0.1}] [expr {$y + 2.1}]
+            } elseif {$net eq $base && [inside $x1 $x2 $line_extent]} {
+                paint_vias via1 [expr {$x1 + 0.1}] [expr {$y - 1.8}] [expr {$x2 - 0.1}] [expr {$y - 1.12}]
+            } elseif {$net eq $emitter && [inside $x1 $x2 $strap_extent]} {
+                paint_vias via2 [expr {$x1 + 0.1}] [expr {$y - 0.6}] [expr {$x2 - 0.1}] [expr {$y + 0.6}]
+            } else {
+                continue
+            }
+            if {![info exists line_bottom($key)] || $bottom < $line_bottom($key)} {
+                set line_bottom($key) $bottom
+            }
+        }
+    }
+}
+
+# Tie the vss emitter straps to the Metal4 straps above them
+proc tie_straps {first_slot last_slot y} {
+    for {set slot $first_slot} {$slot <= $last_slot} {incr slot} {
+        set left [slot_left $slot]
+        paint_vias via3 [expr {$left + 5.0}] [expr {$y - 0.6}] [expr {$left + 18.0}] [expr {$y + 0.6}]
+    }
+}
+
+# Build a row of the pair, its emitter strap run on to the vss lines in the end slots
+# Leave the end slots without dummies, because tied npn13G2 dummies, which keep the
+# kit's self-heating in the extracted netlist, stalled its operating point.
+proc pair_row {row side} {
+    global slots
+    set y [row_origin $row]
+    set origins [place_run wide 1 [expr {$slots - 2}] $row]
+    strap_emitters $origins 10 $y
+    set strap [list [expr {[slot_left 0] + 3.0}] [expr {[slot_left $slots] - 7.65}]]
+    paint_box metal3 [lindex $strap 0] [expr {$y - 0.785}] [lindex $strap 1] [expr {$y + 0.77}]
+    tie_straps 0 [expr {$slots - 1}] $y
+    set extent [run_lines $origins 10 $y]
+    if {$side eq "p"} {
+        tap_lines $extent $strap $y cp inp vss
+    } else {
+        tap_lines $extent $strap $y cn inn vss
+    }
+}
+
+# Build a row of QB, with QA in the end slots or these left empty
+proc replica_row {row ends} {
+    global slots unit_slots
+    set y [row_origin $row]
+    set last_unit [expr {$slots - $unit_slots}]
+    foreach {first last} [list 0 [expr {$unit_slots - 1}] $last_unit [expr {$slots - 1}]] {
+        if {$ends eq "unit"} {
+            set origins [place_run unit $first $last $row]
+            set strap [strap_emitters $origins 1 $y]
+            tie_straps $first $last $y
+            set extent [run_lines $origins 1 $y]
+            tap_lines $extent $strap $y bias base_unit vss
+        }
+    }
+    set origins [place_run wide $unit_slots [expr {$last_unit - 1}] $row]
+    set strap [strap_emitters $origins 10 $y]
+    set extent [run_lines $origins 10 $y]
+    tap_lines $extent $strap $y wide base_wide emitter_wide
+}
+
+# Place the rows from the bottom, mirrored about the middle
+puts "placing the npn13G2 array"
+set row 0
+replica_row $row empty
+incr row
+for {set i 0} {$i < $mixed_rows} {incr i} {
+    replica_row $row unit
+    incr row
+}
+for {set i 0} {$i < $pair_rows} {incr i} {
+    if {$i % 4 == 0 || $i % 4 == 3} {
+        pair_row $row p
+    } else {
+        pair_row $row n
+    }
+    incr row
+}
+for {set i 0} {$i < $mixed_rows} {incr i} {
+    replica_row $row unit
+    incr row
+}
+replica_row $row empty
+
+# Raise the gap lines to their buses
+foreach gap [array names gap_lines] {
+    set index 0
+    foreach net $gap_lines($gap) {
+        lassign [line_x $gap $index] x1 x2
+        if {[info exists line_bottom($gap,$index)]} {
+            rise $net $x1 $x2 $line_bottom($gap,$index)
+        } else {
+            puts "gap $gap line $index ($net) taps no row and is left out"
+        }
+        incr index
+    }
+}
+
+# Strap vss on Metal4 over every slot, between bars above and below the array
+for {set slot 0} {$slot < $slots} {incr slot} {
+    set left [slot_left $slot]
+    paint_box metal4 [expr {$left + 4.0}] -9.0 [expr {$left + 19.0}] [expr {$array_height + 9.0}]
+}
+paint_box metal4 0 -9.0 $array_width -5.0
+paint_box metal4 0 [expr {$array_height + 5.0}] $array_width [expr {$array_height + 9.0}]
+
+# Ring a region with 1 um wide substrate or well taps
+proc tap_ring {kind x1 y1 x2 y2} {
+    if {$kind eq "n"} {
+        paint_box nwell [expr {$x1 - 1.0}] [expr {$y1 - 1.0}] [expr {$x2 + 1.0}] [expr {$y2 + 1.0}]
+        set diffusion nsd
+        set contact nsc
+    } else {
+        set diffusion psd
+        set contact psc
+    }
+    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + 1.0}] \
+            $x1 [expr {$y2 - 1.0}] $x2 $y2 \
+            $x1 $y1 [expr {$x1 + 1.0}] $y2 \
+            [expr {$x2 - 1.0}] $y1 $x2 $y2] {
+        paint_box $diffusion $a $b $c $d
+        paint_box metal1 $a $b $c $d
+        paint_box $contact [expr {$a + 0.07}] [expr {$b + 0.07}] [expr {$c - 0.07}] [expr {$d - 0.07}]
+    }
+}
+
+# Ring the array with a substrate tap, tied to the Metal4 bars
+tap_ring p -3.0 -3.0 [expr {$array_width + 3.0}] [expr {$array_height + 3.0}]
+for {set slot 0} {$slot < $slots} {incr slot} {
+    set left [slot_left $slot]
+    foreach y [list -2.5 [expr {$array_height + 2.5}]] {
+        paint_vias {via1 via2 via3} [expr {$left + 8.0}] [expr {$y - 0.4}] [expr {$left + 15.0}] [expr {$y + 0.4}]
+    }
+}
+
+# Place a resistor bar with its lower pad at y and return its pad centres
+proc resistor {cell x y length width kind} {
+    set pad [expr {$kind eq "rppd" ? 0.24 : 0.2}]
+    set center [expr {$y + $length / 2.0 + $pad}]
+    place $cell $x $center
+    return [list [expr {$center - $length / 2.0 - $pad}] [expr {$center + $length / 2.0 + $pad}]]
+}
+
+# Stack a pad up to Metal4
+proc pad_via {x y width} {
+    set half [expr {$width / 2.0}]
+    paint_vias {via2 via3} [expr {$x - $half}] [expr {$y - 0.25}] [expr {$x + $half}] [expr {$y + 0.25}]
+}
+
+# Drop the lower pad straight down
+proc drop_bottom {net x y width} {
+    pad_via $x $y $width
+    drop $net $x [expr {$y + 0.25}] $width
+}
+
+# Jog the upper pad to its lane
+proc drop_top {net x y width bar_width} {
+    pad_via $x $y $width
+    set lane [expr {$x + $bar_width / 2.0 + 1.2}]
+    paint_box metal4 [expr {$x - $width / 2.0}] [expr {$y - 0.3}] [expr {$lane + 0.3}] [expr {$y + 0.3}]
+    drop $net $lane [expr {$y + 0.3}]
+}
+
+# Join two pads of a series chain with a labelled Metal3 jumper at a given offset
+proc jumper {x1 x2 y level net} {
+    set jump_y [expr {$y + $level}]
+    foreach x [list $x1 $x2] {
+        paint_box metal2 [expr {$x - 0.15}] [expr {min($y, $jump_y) - 0.15}] [expr {$x + 0.15}] [expr {max($y, $jump_y) + 0.15}]
+        paint_vias via2 [expr {$x - 0.15}] [expr {$jump_y - 0.25}] [expr {$x + 0.15}] [expr {$jump_y + 0.25}]
+    }
+    paint_box metal3 [expr {$x1 - 0.15}] [expr {$jump_y - 0.25}] [expr {$x2 + 0.15}] [expr {$jump_y + 0.25}]
+    net_label $net metal3 [expr {$x1 + 0.5}] [expr {$jump_y - 0.25}] [expr {$x1 + 1.0}] [expr {$jump_y + 0.25}]
+}
+
+# Size a pad's via to its bar
+proc via_width {width} {
+    if {$width >= 2.0} {return 1.2}
+    if {$width >= 1.0} {return 0.6}
+    return 0.3
+}
+
+# Draw a group of single bars with a dummy at each end
+proc bar_group {x y type length width pitch nets} {
+    set cell [device_cell $type [list w $width l $length bar 0 guard 0]]
+    set via [via_width $width]
+    foreach pair [concat {{vss vss}} $nets {{vss vss}}] {
+        lassign [resistor $cell $x $y $length $width $type] bottom top
+        drop_bottom [lindex $pair 0] $x $bottom $via
+        drop_top [lindex $pair 1] $x $top $via $width
+        set x [expr {$x + $pitch}]
+    }
+    return $x
+}
+
+# Place RE, RL and Rb
+puts "drawing the resistors"
+set resistor_y [expr {$tier_base + 4.0}]
+set x 2.0
+set x [bar_group $x $resistor_y rsil 185.3 2.0 5.5 {{vss emitter_wide}}]
+set x [bar_group [expr {$x + 3.0}] $resistor_y rsil 142.3 2.0 5.5 {{cp vdd} {cn vdd}}]
+set x [bar_group [expr {$x + 3.0}] $resistor_y rsil 143.1 1.0 4.5 {{inp bias} {inn bias}}]
+
+# Interleave the replica base resistors, A for QA and B for QB
+set x [expr {$x + 3.0}]
+set segment [device_cell rsil [list w 0.5 l $base_segment_length bar 0 guard 0]]
+set order [list D]
+for {set i 0} {$i < $base_segments / 2} {incr i} {
+    lappend order A B B A
+}
+lappend order D
+set a_pads {}
+set b_pads {}
+foreach role $order {
+    lassign [resistor $segment $x $resistor_y $base_segment_length 0.5 rsil] bottom top
+    if {$role eq "D"} {
+        drop_bottom vss $x $bottom 0.3
+        drop_top vss $x $top 0.3 0.5
+    } elseif {$role eq "A"} {
+        lappend a_pads [list $x $bottom $top]
+    } else {
+        lappend b_pads [list $x $bottom $top]
+    }
+    set x [expr {$x + 4.0}]
+}
+
+# Chain each replica's segments, A's jumpers outside B's below and inside above
+foreach pads [list $a_pads $b_pads] start {bias bias} end {base_unit base_wide} chain {A B} tap {unit_tap wide_tap} {
+    set count [llength $pads]
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $pads $i] pad_x bottom top
+        if {$i == 0} {
+            drop_top $start $pad_x $top 0.3 0.5
+        }
+        if {$i == $count - 1} {
+            drop_top $end $pad_x $top 0.3 0.5
+            continue
+        }
+        set next_x [lindex $pads [expr {$i + 1}] 0]
+        if {$i % 2 == 0} {
+            set level [expr {$chain eq "A" ? -3.0 : -1.5}]
+            jumper $pad_x $next_x $bottom $level $tap[expr {$i + 1}]
+        } else {
+            set level [expr {$chain eq "A" ? 1.5 : 3.0}]
+            jumper $pad_x $next_x $top $level $tap[expr {$i + 1}]
+        }
+    }
+}
+
+# Find a source or drain strip of the kit generator's MOS, gate contacts on top only
+proc strip_x {center_x l nf i} {
+    return [expr {$center_x + ($i - $nf / 2.0) * ($l + 0.38)}]
+}
+
+# Place a MOS with its strips dropped from their lower ends
+proc mos {type x y w l nf nets gate {gate_out left}} {
+    set cell [device_cell $type [list w $w l $l nf $nf topc 1 botc 0 viagate 0]]
+    set center_y [expr {$y + $w / 2.0 + 0.065}]
+    place $cell $x $center_y
+    set active_top [expr {$center_y + $w / 2.0 - 0.095}]
+    for {set i 0} {$i <= $nf} {incr i} {
+        set strip [strip_x $x $l $nf $i]
+        paint_vias {via2 via3} [expr {$strip - 0.15}] $y [expr {$strip + 0.15}] [expr {$y + 0.5}]
+        drop [lindex $nets $i] $strip [expr {$y + 0.5}] 0.3
+    }
+
+    # Join the gate contacts and take the gate out on the left
+    set half [expr {max($l / 2.0 - 0.02, 0.13)}]
+    set first_gate [expr {[strip_x $x $l $nf 0] + ($l + 0.38) / 2.0}]
+    set last_gate [expr {[strip_x $x $l $nf $nf] - ($l + 0.38) / 2.0}]
+    set pad_bottom [expr {$active_top + 0.14}]
+    set pad_top [expr {$active_top + 0.30}]
+    if {$gate_out eq "left"} {
+        set landing [expr {[strip_x $x $l $nf 0] - 1.0}]
+        paint_box metal1 [expr {$landing - 0.25}] $pad_bottom [expr {$last_gate + $half}] $pad_top
+        paint_vias {via1 via2 via3} [expr {$landing - 0.25}] [expr {$active_top - 0.03}] [expr {$landing + 0.25}] [expr {$active_top + 0.47}]
+        drop $gate $landing [expr {$active_top - 0.03}]
+    }
+    return [list $active_top $pad_bottom $pad_top $half]
+}
+
+# Tie a generated device's outer gate to its outer strip
+proc tie_gate {strip gate_x half active_top pad_bottom pad_top side} {
+    if {$side eq "left"} {
+        paint_box metal1 [expr {$strip - 0.15}] $pad_bottom [expr {$gate_x + $half}] $pad_top
+    } else {
+        paint_box metal1 [expr {$gate_x - $half}] $pad_bottom [expr {$strip + 0.15}] $pad_top
+    }
+    paint_box metal1 [expr {$strip - 0.15}] [expr {$active_top - 0.2}] [expr {$strip + 0.15}] $pad_top
+}
+
+# Ring a group with taps, tied at its lower left corner
+proc well_ring {kind x1 y1 x2 y2 net} {
+    tap_ring $kind $x1 $y1 $x2 $y2
+    paint_vias {via1 via2 via3} [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x1 + 0.9}] [expr {$y1 + 0.9}]
+    drop $net [expr {$x1 + 0.5}] [expr {$y1 + 0.9}]
+}
+
+puts "drawing the MOS devices"
+set mos_y [expr {$tier_base + 6.0}]
+
+# Interdigitate PA and PB finger by finger, drains in ABBA order, a dummy finger at each end
+set fingers 42
+set source_x 172.0
+set nets {vdd}
+for {set i 1} {$i < $fingers} {incr i} {
+    if {$i % 2 == 1} {
+        lappend nets vdd
+    } else {
+        set drain [expr {$i / 2 - 1}]
+        if {$drain % 4 == 0 || $drain % 4 == 3} {
+            lappend nets bias
+        } else {
+            lappend nets wide
+        }
+    }
+}
+lappend nets vdd
+lassign [mos sg13_lv_pmos $source_x $mos_y 10.0 2.0 $fingers $nets pgate none] active_top pad_bottom pad_top half
+set pitch 2.38
+set first_gate [expr {[strip_x $source_x 2.0 $fingers 0] + $pitch / 2.0}]
+tie_gate [strip_x $source_x 2.0 $fingers 0] $first_gate $half $active_top $pad_bottom $pad_top left
+set last_gate [expr {[strip_x $source_x 2.0 $fingers $fingers] - $pitch / 2.0}]
+tie_gate [strip_x $source_x 2.0 $fingers $fingers] $last_gate $half $active_top $pad_bottom $pad_top right
+
+# Widen the gate bar of the working fingers and take it down at four of them
+paint_box metal1 [expr {$first_gate + $pitch - $half}] $pad_bottom [expr {$last_gate - $pitch + $half}] [expr {$active_top + 0.8}]
+foreach finger {6 16 25 35} {
+    set gate_x [expr {$first_gate + $finger * $pitch}]
+    paint_vias {via1 via2 via3} [expr {$gate_x - 0.5}] [expr {$active_top + 0.2}] [expr {$gate_x + 0.5}] [expr {$active_top + 0.75}]
+    drop pgate $gate_x [expr {$active_top + 0.2}]
+}
+set pmos_top [expr {$active_top + 0.8}]
+
+# Place the other PMOS devices beside PA and PB
+mos sg13_lv_pmos 232.0 $mos_y 4.0 2.0 2 {ea_mirror vdd ea_out} ea_mirror
+mos sg13_lv_pmos 240.0 $mos_y 1.0 2.0 1 {bias vdd} kick
+mos sg13_lv_pmos 247.0 $mos_y 10.0 2.0 1 {kick vdd} pgate
+mos sg13_lv_pmos 253.0 $mos_y 2.0 0.13 1 {pgate vdd} enable
+mos sg13_lv_pmos 258.0 $mos_y 1.0 0.13 1 {kick vdd} enable
+well_ring n 117.0 [expr {$mos_y - 3.5}] 263.0 [expr {$pmos_top + 2.5}] vdd
+
+# Place the error amplifier's pair in ABBA order between dummies, then the NMOS devices
+set x 274.0
+foreach role {dummy plus minus minus plus dummy} {
+    switch $role {
+        dummy {mos sg13_lv_nmos $x $mos_y 5.0 1.0 1 {vss vss} vss}
+        plus {mos sg13_lv_nmos $x $mos_y 5.0 1.0 1 {ea_mirror ea_tail} wide}
+        minus {mos sg13_lv_nmos $x $mos_y 5.0 1.0 1 {ea_out ea_tail} bias}
+    }
+    set x [expr {$x + 4.0}]
+}
+mos sg13_lv_nmos 302.0 $mos_y 4.0 2.0 2 {ea_tail vss ib_ea} ib_ea
+mos sg13_lv_nmos 310.0 $mos_y 1.0 2.0 1 {kick vss} ib_ea
+mos sg13_lv_nmos 315.0 $mos_y 2.0 0.13 1 {bias vss} disable
+mos sg13_lv_nmos 320.0 $mos_y 1.0 0.13 1 {ib_ea vss} disable
+well_ring p 268.0 [expr {$mos_y - 3.5}] 324.0 [expr {$mos_y + 8.5}] vss
+
+# Place the zero resistor and the Miller capacitor
+puts "drawing the Miller capacitor"
+set zero_x 332.0
+set zero [device_cell rppd {w 1.0 l 38.4 bar 0 guard 0}]
+lassign [resistor $zero $zero_x $mos_y 38.4 1.0 rppd] bottom top
+drop_bottom wide $zero_x $bottom 0.6
+drop_top zero $zero_x $top 0.6 1.0
+
+set cap_x 378.0
+set cap_y [expr {$tier_base + 38.0}]
+set capacitor [device_cell cap_cmim {w 51.6 l 51.6 wmax 60 lmax 60}]
+place $capacitor $cap_x $cap_y
+
+# Take the bottom plate out on a Metal5 tab
+paint_box metal5 [expr {$cap_x - 2.0}] [expr {$cap_y - 30.5}] [expr {$cap_x + 2.0}] [expr {$cap_y - 26.0}]
+paint_vias via4 [expr {$cap_x - 1.5}] [expr {$cap_y - 30.0}] [expr {$cap_x + 1.5}] [expr {$cap_y - 27.5}]
+drop pgate $cap_x [expr {$cap_y - 27.5}] 3.0
+
+# Take the top plate out on a TopMetal1 tab to a Metal5 island
+set tab_x [expr {$cap_x - 30.4}]
+paint_box metal6 [expr {$cap_x - 32.8}] [expr {$cap_y - 24.0}] [expr {$cap_x - 25.0}] [expr {$cap_y - 20.0}]
+paint_box metal5 [expr {$tab_x - 2.0}] [expr {$cap_y - 24.0}] [expr {$tab_x + 2.0}] [expr {$cap_y - 20.0}]
+paint_vias {via4 via5} [expr {$tab_x - 1.6}] [expr {$cap_y - 23.6}] [expr {$tab_x + 1.6}] [expr {$cap_y - 20.4}]
+drop zero $tab_x [expr {$cap_y - 20.4}] 3.0
+
+# Paint and label the buses
+foreach name $bus_names {
+    if {$bus_left($name) > $bus_right($name)} {
+        error "bus $name reaches nothing"
+    }
+    set left [expr {$bus_left($name) - 1.0}]
+    paint_box metal3 $left $bus_y($name) [expr {$bus_right($name) + 1.0}] [expr {$bus_y($name) + $bus_width}]
+    set is_port [expr {[lsearch $port_names $name] >= 0}]
+    net_label $name metal3 $left $bus_y($name) [expr {$left + 1.0}] [expr {$bus_y($name) + $bus_width}] $is_port
+}
+
+# Write the GDS
+select top cell
+puts "writing $output"
+gds write $output
+quit -noprompt
