@@ -4,7 +4,7 @@ CONFIG = signoff/wakeamp.toml
 BENCH = wake
 CORNER = typical
 
-.PHONY: all sim signoff test crossings layout layout-plot clean
+.PHONY: all sim signoff test extract crossings layout layout-plot clean
 
 all: test signoff
 
@@ -12,13 +12,18 @@ all: test signoff
 sim: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# Run the whole sign-off
+# Run the whole sign-off of the macro and of the drawn core
 signoff: layout
 	signoff run $(CONFIG)
+	signoff run signoff/wa_core.toml
 
-# Run the measurement tests
-test:
+# Run the measurement and seed tests
+test: extract
 	python3 -m pytest -v tests
+
+# Extract the drawn core into build/extracted, whose npn13G2 names the operating-point seeds list
+extract: layout
+	signoff extract signoff/wa_core.toml wa_core --out build/extract --to build/extracted
 
 # Run each block's shortest bench and the row benches at the crossings outside the corners
 # signoff sim exits 1 on a missed row too, so only a run that gave no value stops the loop.

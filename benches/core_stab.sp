@@ -17,8 +17,15 @@ ibias vdd ib_ea dc 5u pwl(0 0 5u 0 5.01u 5u)
 rbias vdd ib_ea 10meg
 cbias ib_ea 0 20f
 
+* Hold wa_core one level down, so that its devices keep their own names
+* The sign-off rewrites every name below a drawn cell placed as xdut into a flat net name, and the
+* thermal node of an npn13G2 (xdut.x82.t) would then lose its seed.
+.subckt bench_core vdd vss inp inn cp cn ib_ea enable disable ea_out pgate
+xcore vdd vss inp inn cp cn ib_ea enable disable ea_out pgate wa_core
+.ends bench_core
+
 * Open the loop between the error amplifier and the replica sources
-xdut vdd 0 inp inn cp cn ib_ea enable disable ea_out pgate wa_core
+xdut vdd 0 inp inn cp cn ib_ea enable disable ea_out pgate bench_core
 vprobe ea_out pgate dc 0 ac 1
 iprobe 0 ea_out dc 0 ac 0
 

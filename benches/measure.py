@@ -562,17 +562,29 @@ TRUSTED_MARK = "measure: trusted operating point follows"
 
 MISSING_NODESET = re.compile(r"Nodeset on non-existent node - ([^\s,]+)")
 MISSING_VECTOR = re.compile(r"vector ([^\s,]+) is not available or has zero length")
+THERMAL_SUFFIX = ".t"
+MISSING_SHOWN = 5
 
 
 def operating_point_count(text):
     """Count the analyses after the seeding mark of an ngspice log, failing on a pseudo-transient one."""
 
+    # Set aside the thermal seeds of devices that the run lacks
+    # The seed lists the npn13G2 of both the schematic and the extracted core, so one set is always missing.
+    missing_nodesets = sorted(set(MISSING_NODESET.findall(text)))
+    thermal = [name for name in missing_nodesets if name.lower().endswith(THERMAL_SUFFIX)]
+    missing_nodesets = [name for name in missing_nodesets if name not in thermal]
+    progress(f"{len(thermal)} thermal seeds name devices that the netlist lacks, ignored")
+
     # Fail on a seed that names a missing net
     # ngspice 45 only warns about both, and a failed let leaves the last guess in place.
-    for pattern, what in ((MISSING_NODESET, "a nodeset"), (MISSING_VECTOR, "an expression")):
-        missing = sorted(set(pattern.findall(text)))
+    missing_vectors = sorted(set(MISSING_VECTOR.findall(text)))
+    for missing, what in ((missing_nodesets, "a nodeset"), (missing_vectors, "an expression")):
         if missing:
-            fail(f"{what} names {', '.join(missing)}, which the netlist lacks; "
+            names = ", ".join(missing[:MISSING_SHOWN])
+            if len(missing) > MISSING_SHOWN:
+                names += f" and {len(missing) - MISSING_SHOWN} more"
+            fail(f"{what} names {names}, which the netlist lacks; "
                  "run benches/make_guess.py again or label the net in the layout")
     if "circuit not parsed" in text:
         fail("ngspice could not parse the seeded circuit")
@@ -815,7 +827,10 @@ the seeding mark, or when after that mark an operating point fell back to
 the pseudo-transient method, did not converge, or no analysis ran. It also
 fails when anywhere in the log a nodeset or an expression names a net that
 the netlist lacks, or the circuit could not be parsed, because ngspice only
-warns about a nodeset on a missing net.
+warns about a nodeset on a missing net. A nodeset on a missing thermal node
+(a name ending in .t) is counted and let pass, because the seed names the
+npn13G2 of both the schematic and the extracted core. Should such a seed be
+needed, the operating point falls back to the pseudo-transient, which fails.
 """)
     operating_point.add_argument("file")
     operating_point.set_defaults(run=run_operating_point)

@@ -801,3 +801,115 @@ def test_operating_point_fails_on_a_seed_of_a_missing_net(case, phrase):
     print(result.stderr)
     assert result.returncode == 1
     assert phrase in result.stderr
+
+
+# Thermal seeds of devices that the run lacks
+
+def thermal_warning(name):
+    return (f"Warning : Nodeset on non-existent node - {name}, ignored\n"
+            f"   Please check line .nodeset v({name})=0\n")
+
+
+SEEDED_ANALYSIS = ("measure: trusted operating point follows\n"
+                   "Doing analysis at TEMP = 85.000000 and TNOM = 27.000000\n")
+
+
+def test_operating_point_counts_missing_thermal_seeds(tmp_path):
+    names = ["xdut.xopen.xcore.x82.t", "xdut.xopen.xcore.x83.t", "xdut.xopen.xcore.x82.t",
+             "xdut.xopen.xcore.xpair_p1.x1.xq1.t"]
+    text = "Reset re-loads circuit\n" + "".join(thermal_warning(name) for name in names)
+    (tmp_path / "run.log").write_text(text + SEEDED_ANALYSIS)
+    result = run_measure(tmp_path, "operating-point", "run.log")
+    print(result.stderr)
+    assert result.returncode == 0
+    assert "3 thermal seeds" in result.stderr
+    assert "1 analyses" in result.stderr
+
+
+@pytest.mark.parametrize("net_first", [True, False])
+def test_operating_point_fails_on_a_missing_net_beside_thermal_seeds(tmp_path, net_first):
+    warnings = [thermal_warning("xdut.xcore.x82.t"), thermal_warning("xdut.xcore.kick_missing")]
+    if net_first:
+        warnings.reverse()
+    (tmp_path / "run.log").write_text("".join(warnings) + SEEDED_ANALYSIS)
+    result = run_measure(tmp_path, "operating-point", "run.log")
+    print(result.stderr)
+    assert result.returncode == 1
+    assert "a nodeset names xdut.xcore.kick_missing," in result.stderr
+    assert "x82.t" not in result.stderr.split("error")[-1]
+
+
+@pytest.mark.parametrize("name", ["xdut.xcore.xq1.tail", "xdut.xcore.kick_t", "xdut.xcore.t.x1"])
+def test_operating_point_fails_on_a_net_that_only_looks_thermal(tmp_path, name):
+    (tmp_path / "run.log").write_text(thermal_warning(name) + SEEDED_ANALYSIS)
+    result = run_measure(tmp_path, "operating-point", "run.log")
+    print(result.stderr)
+    assert result.returncode == 1
+    assert f"a nodeset names {name}," in result.stderr
+
+
+def test_operating_point_fails_on_pseudo_transient_beside_thermal_seeds(tmp_path):
+    (tmp_path / "run.log").write_text(
+        thermal_warning("xdut.xcore.x82.t") + "measure: trusted operating point follows\n"
+        "Doing analysis at TEMP = 85.000000\nWarning: source stepping failed\n"
+        "Note: Transient op started\nNote: Transient op finished successfully\n")
+    result = run_measure(tmp_path, "operating-point", "run.log")
+    print(result.stderr)
+    assert result.returncode == 1
+    assert "pseudo-transient" in result.stderr
+
+
+def test_operating_point_fails_on_a_log_cut_among_the_thermal_seeds(tmp_path):
+    text = "Reset re-loads circuit\n" + thermal_warning("xdut.xcore.x82.t") + "Warning : Nodeset on non-ex"
+    (tmp_path / "run.log").write_text(text)
+    result = run_measure(tmp_path, "operating-point", "run.log")
+    print(result.stderr)
+    assert result.returncode == 1
+    assert "mark" in result.stderr
+
+
+SEED_DECK = """seeds on a divider and on a device that the run lacks
+.subckt divider top bottom
+r1 top middle 1k
+r2 middle bottom 3k
+.ends divider
+v1 supply 0 1
+x1 supply 0 divider
+.nodeset v(x1.middle)=0.5
+.nodeset v({missing})=0
+.control
+set num_threads=1
+echo measure: trusted operating point follows
+op
+print v(x1.middle)
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("missing, passes", [("x2.xq1.t", True), ("x1.tail", False)])
+def test_ngspice_operating_point_with_a_missing_seed(tmp_path, missing, passes):
+    (tmp_path / "deck.cir").write_text(SEED_DECK.format(missing=missing))
+    print("running ngspice on", tmp_path / "deck.cir")
+    result = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=tmp_path, stdout=subprocess.PIPE,
+                            stderr=subprocess.STDOUT, text=True, timeout=300)
+    (tmp_path / "run.log").write_text(result.stdout)
+    print(result.stdout)
+    assert result.returncode == 0
+    assert re.search(r"v\(x1\.middle\)\s*=\s*7\.50*e-01", result.stdout)
+    assert f"non-existent node - {missing}" in result.stdout
+
+    check = run_measure(tmp_path, "operating-point", "run.log")
+    print(check.stderr)
+    assert (check.returncode == 0) == passes
+    assert ("1 thermal seeds" in check.stderr) == passes
+
+
+def test_operating_point_names_a_few_missing_nets_and_counts_the_rest(tmp_path):
+    names = [f"xdut.xcore.net{index}" for index in range(7)]
+    (tmp_path / "run.log").write_text("".join(thermal_warning(name) for name in names) + SEEDED_ANALYSIS)
+    result = run_measure(tmp_path, "operating-point", "run.log")
+    print(result.stderr)
+    assert result.returncode == 1
+    assert "xdut.xcore.net0, xdut.xcore.net1, xdut.xcore.net2, xdut.xcore.net3, xdut.xcore.net4 and 2 more," \
+        in result.stderr

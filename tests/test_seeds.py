@@ -1,5 +1,6 @@
 """Tests of the operating-point seeds."""
 
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -10,6 +11,9 @@ import pytest
 PROJECT = Path(__file__).resolve().parents[1]
 MAKE_GUESS = PROJECT / "benches" / "make_guess.py"
 SEEDS = ["guess_top.spice", "guess_open.spice", "guess_core.spice"]
+EXTRACTED = PROJECT / "build" / "extracted" / "wa_core.spice"
+CORE_PATHS = {"guess_top.spice": "xdut.xopen.xcore.", "guess_open.spice": "xdut.xcore.",
+              "guess_core.spice": "xdut.xcore."}
 
 
 @pytest.fixture(scope="module")
@@ -33,8 +37,60 @@ def test_committed_seed_follows_the_cells(fresh_seeds, name):
 
 def test_core_seed_names_the_bench_nets_and_the_inner_nets(fresh_seeds):
     text = (fresh_seeds / "guess_core.spice").read_text()
-    for net in ["pgate", "inp", "inn", "cp", "cn", "xdut.bias", "xdut.wide", "xdut.emitter_wide", "xdut.kick"]:
+    for net in ["pgate", "inp", "inn", "cp", "cn", "xdut.xcore.bias", "xdut.xcore.wide", "xdut.xcore.emitter_wide", "xdut.xcore.kick"]:
         print("looking for", net)
         assert f".nodeset v({net})=" in text
         assert f"let guess = v({net})[last]" in text
     assert "xdut.xopen" not in text
+
+
+def run_make_guess(folder, extracted):
+    command = [sys.executable, str(MAKE_GUESS), "--out", str(folder), "--extracted", str(extracted)]
+    print("running", " ".join(command[1:]))
+    result = subprocess.run(command, cwd=PROJECT, capture_output=True, text=True)
+    print(result.stdout, result.stderr, sep="")
+    return result
+
+
+def guarded_lines(text):
+    """Lines between the seeded guard and its end."""
+    return text.split(".if (seeded == 1)\n", 1)[1].split(".endif\n", 1)[0].splitlines()
+
+
+@pytest.mark.parametrize("name", SEEDS)
+def test_seed_holds_every_npn13g2_of_schematic_and_layout_at_zero(fresh_seeds, name):
+    extracted = re.findall(r"^(X\S+) .* npn13g2 ", EXTRACTED.read_text(), re.M | re.I)
+    print(f"{len(extracted)} npn13g2 in {EXTRACTED}")
+    assert len(extracted) > 100
+
+    # Split the guarded thermal seeds into the extracted and the schematic sets
+    core = CORE_PATHS[name]
+    thermal = [line for line in guarded_lines((fresh_seeds / name).read_text()) if ".t)=" in line]
+    drawn = {f".nodeset v({core}{instance.lower()}.t)=0" for instance in extracted}
+    schematic = [line for line in thermal if line not in drawn]
+    print(f"{name}: {len(thermal)} thermal seeds, {len(schematic)} of the schematic")
+    assert drawn <= set(thermal)
+    assert len(schematic) == len(extracted)
+    assert f".nodeset v({core}xpair_p1.x1.xq1.t)=0" in schematic
+    assert f".nodeset v({core}xwide_q4.t)=0" in schematic
+    assert all(re.fullmatch(rf"\.nodeset v\({re.escape(core)}x\w+(\.x\d\.xq\d)?\.t\)=0", line)
+               for line in schematic)
+
+
+def test_seed_fails_without_the_extracted_core(tmp_path):
+    result = run_make_guess(tmp_path / "seeds", tmp_path / "absent")
+    assert result.returncode != 0
+    assert "wa_core.spice is missing" in result.stderr
+    assert not (tmp_path / "seeds" / "guess_core.spice").exists()
+
+
+@pytest.mark.parametrize("text, phrase", [
+    ("* wa_core, cut short\n.subckt wa_core vdd vss inp inn\nX0 vdd vss vss rsil l=1u w=1u\n", "no subcircuit"),
+    (".subckt wa_core vdd vss inp inn\nX0 vdd vss vss rsil l=1u w=1u\n.ends wa_core\n", "holds no npn13g2"),
+])
+def test_seed_fails_on_a_garbled_extracted_core(tmp_path, text, phrase):
+    (tmp_path / "extracted").mkdir()
+    (tmp_path / "extracted" / "wa_core.spice").write_text(text)
+    result = run_make_guess(tmp_path / "seeds", tmp_path / "extracted")
+    assert result.returncode != 0
+    assert phrase in result.stderr
