@@ -32,11 +32,11 @@ CROSSING_CORNERS = slow_bcs_cold,slow_bcs_hot,fast_wcs_cold,fast_wcs_hot,slow_wc
 CROSSING_BENCHES = stab_bias stab_ota stab_cmfb startup supply noise wake
 CROSSING_JOBS = 3
 
-crossings:
+crossings: layout
 	mkdir -p build
 	for bench in $(CROSSING_BENCHES); do \
 		echo "crossings: $$bench at $(CROSSING_CORNERS)"; \
-		signoff sim $(CROSSINGS) $$bench --corner $(CROSSING_CORNERS) --schematic --samples 0 -j $(CROSSING_JOBS) --out build/crossing_$$bench > build/crossing_$$bench.log 2>&1; \
+		signoff sim $(CROSSINGS) $$bench --corner $(CROSSING_CORNERS) --samples 0 -j $(CROSSING_JOBS) --out build/crossing_$$bench > build/crossing_$$bench.log 2>&1; \
 		status=$$?; \
 		cat build/crossing_$$bench.log; \
 		if [ $$status -ne 0 ] && { grep -q "not measured" build/crossing_$$bench.log || ! grep -q "^row .*, missed" build/crossing_$$bench.log; }; then \

@@ -7,8 +7,10 @@ collector current is set by a delta-VBE replica loop, so that the pair's gm
 times its rsil loads is a ratio of rsil resistors. A fully differential OTA
 (wa_ota), closed by rsil resistors R1 and R2, supplies the remaining 16.6 dB.
 A constant-gm bias (wa_bias) feeds the error amplifier and the OTA and buffers
-EN. This page explains where the circuit departs from the plan and why. The
-figures name the run that made them.
+EN. wa_core is drawn in Magic and every row of the sign-off simulates its
+extracted netlist, while wa_ota and wa_bias stay schematic. This page explains
+where the circuit departs from the plan and why. The figures name the run that
+made them, and say whether the core was extracted or schematic.
 
 Ports of the cells
 ------------------
@@ -77,6 +79,16 @@ Typical gain is centred by the ratio alone.
   typical gain is 40.07 dB in the ac bench (schematic), inside 39.5 to 40.5 dB,
   so no trim of R2 was needed in this first cut.
 
+Every npn13G2 heats itself.
+  The instances carry no ``selft`` parameter, so they run with the kit's
+  self-heating model. The extracted netlist gives each npn13G2 only its nx,
+  and the schematic must be the same circuit. The plan allowed ``selft=0``
+  because no device heats by more than 0.01 K, and the figures agree. With the
+  default the ac bench at the slow corner gave 40.061 dB against 40.065 dB,
+  and the startup and supply benches ran to the same figures (schematic).
+  The thermal node of each device needs a seed of its own, as the next
+  section explains.
+
 Operating point of the small-signal benches
 -------------------------------------------
 
@@ -88,9 +100,176 @@ and the ac analysis around that point was 0.33 dB low at the typical corner
 power the macro up by a 100 us transient from EN low, seed every net with its
 last value as a nodeset, and solve again. The post script
 ``measure.py operating-point`` fails the run if any operating point after the
-seed fell back to the pseudo-transient method. ``benches/make_guess.py``
-writes the two seed files from the cell netlists, and must be run again when
-a cell gains or loses a net.
+seed fell back to the pseudo-transient method.
+
+Each npn13G2 also has a thermal node ``t`` inside the kit's subcircuit. Left
+free, these nodes stopped the seeded operating point at the fast corner and at
+85 C in the crossings, where ngspice then fell back to its pseudo-transient and
+stalled. The seed files hold every thermal node at 0 V, which is within
+0.01 K of the solution, and every bench then converges at once. The same seed
+file serves the extracted core and the ``--schematic`` runs, so it names the
+thermal nodes of both netlists. ngspice ignores the set that a run lacks, with
+a warning. ``measure.py operating-point`` counts these warnings and lets them
+pass, while a missing net seed fails the run. A missing thermal seed cannot
+hide a failure, because the operating point then falls back to the
+pseudo-transient, which the same check fails.
+
+``benches/make_guess.py`` writes the three seed files (``guess_top.spice``,
+``guess_open.spice`` and ``guess_core.spice``) from the cell netlists and
+from the extracted core in ``build/extracted``, which ``make extract`` writes.
+``make test`` extracts the core, regenerates the seeds into a scratch folder
+and fails when they differ from the committed files, so you must run
+``make extract`` and ``python3 benches/make_guess.py`` again whenever a cell
+or the layout changes.
+
+The core's own bench, core_stab, places wa_core one level down inside a bench
+subcircuit. The sign-off rewrites every name below a drawn cell placed as
+``xdut`` into a flat net name, so the thermal node ``xdut.x82.t`` would become
+``xdut.x82_t``, which does not exist, and lose its seed.
+
+Layout of the core
+------------------
+
+You build the drawn core with ``make layout``, which writes the kit's npn13G2
+PCell (Nx=1 and Nx=10) with KLayout and then runs ``layout/wa_core.tcl`` in
+Magic into ``build/gds/wa_core.gds``. The MOS devices, rsil and rppd resistors
+and the cmim come from Magic's device generators of the kit.
+
+The pair, QA and QB share one array of 18 slots by 26 rows at a pitch of 27 by
+11 um. The 16 pair rows hold P and N in ABBA order by row. Each side of the
+pair has four mixed rows, with QA in the end slots and QB between them, and
+then one row of QB alone. The emitter centroids of P, N, QA and QB all lie at
+(241.175, 140.830) um in the GDS. Collectors and bases run on Metal1 along each
+row and meet Metal2 lines in the gaps between the slots, the emitters are
+strapped on Metal3, and vss is a Metal4 grid over the array. PA and PB are one
+row of 42 PMOS fingers whose drains alternate in ABBA order, with a dummy
+finger at each end. The error amplifier's pair is four 5 um halves in ABBA
+order between two dummies. RL, Rb and RE are straight bars with a dummy bar at
+each end of each group, and each replica base resistor is four rsil segments
+interleaved ABBA with the other replica's. Every port and every net that a
+bench probes or seeds is labelled on metal in the top cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Run
+   * - Area
+     - 278,029 um2
+     - ``signoff run signoff/wa_core.toml --only drc,lvs,pex``
+   * - Wiring capacitance
+     - 6,833 fF (extracted, capacitance only)
+     - same run
+   * - DRC errors in the kit's KLayout deck
+     - 0
+     - same run
+   * - LVS
+     - match
+     - same run
+   * - npn13G2 emitters
+     - 3,688
+     - counted from the schematic
+
+``doc/plots/layout.png`` shows the drawn cell. It is drawn from the built GDS
+by ``make layout-plot``.
+
+The arrays have no npn13G2 dummies. The first layout tied 168 Nx=1 dummies to
+vss, and the extracted operating point then stalled. That stall was later
+traced to the unseeded thermal nodes, so the empty end slots (32 of them in the
+pair rows) can take dummies again, each of which counts against the emitter
+limit below. The extraction also gives each of the 22 resistor bodies a
+floating node of its own, which carries 654 fF in total that reaches neither
+terminal (read from ``build/extracted/wa_core.spice``).
+
+Spread of the gain
+------------------
+
+gain_mismatch holds the gain at 10 kHz between 39.5 and 40.5 dB over 20
+fixed-seed mismatch samples. The first cut's samples spread from 39.79 to
+40.30 dB with a sigma of 0.124 dB (ac bench, schematic). The kit gives every
+npn13G2 instance its own 10% area error, whatever its Nx. To find which
+devices set the spread, each group was run alone, with the instance parameter
+``mm_ok=0`` on every other device (20 samples, typical, ac bench, schematic,
+scratch copies). The analytic column takes the gain error as
+dP - 1.486 dA + 0.486 dB for the mean area errors of the pair, QA and QB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Sigma
+     - Share
+     - Analytic
+   * - QA, 128 x Nx=1
+     - 0.109 dB
+     - 68%
+     - 0.113 dB
+   * - Pair, 2 x 128 x Nx=10
+     - 0.054 dB
+     - 17%
+     - 0.054 dB
+   * - QB, 100 x Nx=10
+     - 0.043 dB
+     - 11%
+     - 0.042 dB
+   * - PA against PB
+     - 0.026 dB
+     - 4%
+     - 0.02 to 0.03 dB
+   * - RE, RL, R1 and R2, error amplifier, OTA and the rest
+     - 0.005 dB or less each
+     - under 0.3% together
+     -
+   * - Root sum of squares
+     - 0.132 dB
+     -
+     - 0.134 dB
+
+The root sum of squares gives back the whole run (0.124 dB) within the error
+of a sigma taken from 20 samples, about 16%. The error amplifier's offset only
+moves VCB of QB and VSD of PB, so it does not move the gain.
+
+QA's share falls only with the number of its instances, and at a fixed pair
+current the replica branch must then grow as a whole. A trial doubled it (QA
+256 x Nx=1, QB 200 x Nx=10, 160 uA, PA and PB 400/2 um, RE halved and the
+Miller capacitor raised to 6 pF to keep the loop's margin). The sigma fell to
+0.079 dB with every other row still met, at 0.18 mW more. The drawn trial
+core then failed DRC, because it held 4,816 npn13G2 emitters against the
+4,000 per chip that the SG13G2 Layout Rules recommend (section 6.1.3, rule
+npn13G2.bR). The emitter count is QA x (1 + N + 2M), so any larger QA costs
+emitters, and the best split within 4,000 emitters is estimated at only 16%
+below the first cut's sigma while it takes the whole chip's budget. The core
+therefore keeps the first cut's sizes, and gain_mismatch keeps its 0.2 dB of
+margin. Note that the macro's 3,688 emitters leave only 312 for the rest of
+the radio chip.
+
+Start-up check
+--------------
+
+The startup bench ramps the supply over 20 us with EN high, takes EN low from
+520 us to 570 us, and runs to 800 us. The reference current is the average
+over the last 40 us, after the second start. The auto-bias loop sets the drop
+across RE to VT ln N with N = 1000/128, so that drop shows the working state
+whatever the corner. ``measure.py startup`` reports the later of two times
+before EN falls, when the supply current stays within 1% of the reference and
+when the drop stays within 5% of VT ln N at the corner's temperature. It fails
+outright when either is still outside its band at 520 us or after the toggle.
+The 5% covers the model's emission coefficient of 1.018 and QA's base-current
+shortfall. The toggle alone would not catch a dead start, because a start-up
+that is broken at the ramp is broken at the toggle too.
+
+Two planted faults guard the check, each drawn in the layout as well as the
+schematic. ``start_injector_gate_on_enable`` straps the injector's gate to
+enable, so the start-up never fires. The drop after the toggle then stays
+under 0.03 mV at every corner, and the row gets no value (extracted core,
+``signoff sim`` in a patched copy). ``start_sense_sink_swapped`` swaps the
+sizes of the start-up's sense and sink, so the injector never turns off. The
+drop then sits 7 to 10% above VT ln N and the row again gets no value at every
+corner (same run). Sizing alone cannot keep this start-up from firing, because
+the sense carries nothing in the zero-current state, where pgate sits at vdd.
+A minimum-width injector (0.15/2 um) still started every corner within 20 us
+(schematic, scratch copy).
 
 Wake-bench run time
 -------------------

@@ -63,3 +63,54 @@ named as in the sign-off configuration.
      - Minor
      - Description corrected.
      - None needed.
+
+Review of the first cut
+-----------------------
+
+The first cut was then worked through in the same way, on its schematic, its
+benches and its sign-off configuration. These findings came out of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 30 24
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - A supply ramp that leaves the auto-bias loop or the constant-gm bias
+       in its zero-current state also settles, to the wrong current, so the
+       startup row passes a dead start.
+     - Blocks startup (a false pass)
+     - The bench toggles EN after the 500 us limit and settles against the
+       state after the toggle, and the drop across RE must lie within 5% of
+       VT ln N there and at the end of the ramp.
+     - startup bench at every corner, and the planted faults
+       ``start_injector_gate_on_enable`` and ``start_sense_sink_swapped``.
+   * - Slow transistors were never run with bcs passives, nor fast ones with
+       wcs passives, at 1.14 V and either end of the temperature range.
+     - Unknown until run
+     - Seven crossing corners in ``benches/crossings.toml``.
+     - ``make crossings``, outside CI, recorded in the design notes.
+   * - The seed files of the small-signal benches follow the netlists by
+       hand, and extraction renames nets.
+     - Voids or skews a run
+     - ``make test`` regenerates the seeds and fails on any difference, and a
+       seed that names a missing net fails the run.
+     - ``tests/test_seeds.py`` and ``measure.py operating-point``.
+   * - Every npn13G2 ran with ``selft=0``, while the extracted netlist gives
+       each one only its nx, so the extracted core would simulate with
+       self-heating and differ from the schematic.
+     - The two netlists differ
+     - Both use the kit's default. The seeds now set each thermal node, without
+       which the fast corner no longer converged.
+     - every bench, on the extracted core and with ``--schematic``.
+   * - gain_mismatch was met with 0.2 dB to spare, and the mean plus three
+       sigma reached 40.47 dB.
+     - Thin margin
+     - The spread was split by device group (QA 68%, pair 17%, QB 11%).
+       Doubling the replica branch cut the sigma from 0.124 to 0.079 dB, but
+       it takes the core to 4,816 npn13G2 emitters, over the 4,000 per chip
+       that the SG13G2 Layout Rules recommend (section 6.1.3), so the first
+       cut's sizes stay.
+     - ac bench, row gain_mismatch over 20 fixed-seed samples.

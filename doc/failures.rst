@@ -64,3 +64,94 @@ No measure on a noise analysis
 ``meas`` in ngspice 45 works only on tran, dc, ac and sp data, so the first
 noise bench failed to print its figure. The noise bench now runs one
 frequency point at 10 kHz and prints ``inoise_spectrum`` directly.
+
+The start-up row passed a dead start
+------------------------------------
+
+The startup figure measured how fast the supply current settled to the value
+that the same run ended at. A ramp that left a bias loop in its zero-current
+state also settled, to the wrong current, and passed. With the core's injector
+removed, the slow corner settled to 0.194 mA in 20.4 us (schematic, scratch
+copy). Toggling EN after the ramp and settling against the state after the
+toggle was not enough, because the toggle left that copy dead too. The bench
+now also requires the drop across RE to lie within 5% of VT ln N, both after
+the toggle and at the end of the ramp.
+
+Tied npn13G2 dummies stalled the extracted operating point
+----------------------------------------------------------
+
+The first layout had 168 Nx=1 dummies with collector, base and emitter tied to
+vss. The extracted netlist keeps them, and each one takes the kit's
+self-heating default. The ac bench on the extracted core then never converged.
+The end slots of the array were left empty instead, and the arrays are still
+common-centroid. The stall was later traced to the unseeded thermal nodes (see
+below), so the dummies may come back.
+
+Stripped texts hid the npn13G2 from the DRC deck
+------------------------------------------------
+
+The kit's deck finds the device by its text "npn13G2" on the TEXT layer and
+its "E" text over Metal2.pin. With those texts stripped, nSDB.e and CntB.h1
+errors appeared inside the kit's own cell. The layout script keeps every text
+of the PCell.
+
+A failed layout script still passed LVS
+---------------------------------------
+
+Magic exits with status 0 after a Tcl error, so the old clean GDS survived and
+the layout fault went undetected. ``make layout`` now removes the GDS first, so
+the EXTBlock step that follows fails on the missing file.
+
+Small via landings and a Metal4 notch failed DRC
+------------------------------------------------
+
+The 0.3 um square landings of via2 and via3 broke the minimum area rules of
+Metal2 and Metal3 (M2.d, M3.d), and a vss drop 0.2 um from a vss strap broke
+the Metal4 spacing (M4.b). The landings are now 0.3 by 0.5 um, and the array's
+vss reaches its bus on Metal2 lines in the gaps between the slots.
+
+Small-signal benches stalled at the fast corner
+-----------------------------------------------
+
+Once every npn13G2 ran with the kit's self-heating default, the seeded
+operating point of the ac, noise and stability benches failed Newton, gmin and
+source stepping at the fast corner, and at 85 C in the crossings. ngspice's
+pseudo-transient then ran until "timestep too small" or the 30-minute
+time-out. The seeds set every net but left free the thermal node ``t`` of each
+npn13G2. With ``selft=0`` on the core's HBTs the same runs converged, with the
+same figures wherever both converged, so the fault was numerical. The seed
+files now hold every thermal node at 0 V, since no device heats by more than
+0.01 K, and every bench converges at once.
+
+Thermal seeds lost in the core's own bench
+------------------------------------------
+
+In the configuration of wa_core alone the sign-off rewrites every name below
+the drawn cell placed as ``xdut`` into a flat net name, so the seed
+``xdut.x82.t`` became ``xdut.x82_t`` and no thermal node was seeded. The
+operating-point check then failed core_stab at every corner. The bench now
+places wa_core one level down, inside a bench subcircuit, and the devices keep
+their own names.
+
+Auto-bias margin lost when PA and PB were doubled
+-------------------------------------------------
+
+Doubling the replica branch to cut the gain spread also doubled the gates of
+PA and PB, and the auto-bias loop's margin at the typical corner fell from 67
+to 56 degrees with the 4 pF Miller capacitor (schematic, scratch copy). A 6 pF
+capacitor with the same 10 kohm zero gives 69 degrees.
+
+Doubled replica branch over the kit's emitter limit
+---------------------------------------------------
+
+To cut the gain spread that QA's area mismatch sets, the whole replica branch
+was doubled (QA 256 x Nx=1, QB 200 x Nx=10, 160 uA, PA and PB 400/2 um, RE
+halved, 6 pF Miller capacitor). On the schematic the spread over the 20
+samples fell from sigma 0.124 dB to 0.079 dB, and every other row was still
+met. The drawn core then failed DRC on rule npn13G2.bR, because it held 4,816
+npn13G2 emitters against the 4,000 per chip that the SG13G2 Layout Rules
+recommend (section 6.1.3). The emitter count is QA x (1 + N + 2M), so a larger
+QA at the same pair current always costs emitters. The best split within
+4,000 emitters and 800 instances gives an estimated sigma only 16% below the
+first cut's while it uses the whole chip's budget, so the first cut's sizes
+were kept. The core holds 3,688 emitters.
