@@ -48,6 +48,10 @@ class MeasurementError(Exception):
     pass
 
 
+class NotWorking(Exception):
+    """The macro never reached its working state within the window of the record."""
+
+
 def fail(message):
     raise MeasurementError(message)
 
@@ -441,13 +445,13 @@ def startup_figures(time, current, drop, disable_time, enable_time, fraction,
         fail("the supply current after the EN toggle is zero, so a relative band has no width")
     band = fraction * abs(reference)
     if np.any(np.abs(current[tail] - reference) > band):
-        fail(f"the supply current does not settle within {100 * fraction:g}% of "
+        raise NotWorking(f"the supply current does not settle within {100 * fraction:g}% of "
              f"{reference:.6g} A after the EN toggle")
 
     # Check the working state after the toggle
     drop_band = tolerance * ideal_drop
     if np.any(np.abs(drop[tail] - ideal_drop) > drop_band):
-        fail(f"after the EN toggle the drop across RE is {1e3 * drop[-1]:.4g} mV against "
+        raise NotWorking(f"after the EN toggle the drop across RE is {1e3 * drop[-1]:.4g} mV against "
              f"VT ln N = {1e3 * ideal_drop:.4g} mV, so the macro is not in its working state")
 
     # Settle the ramp against the reference and the ideal drop
@@ -457,12 +461,12 @@ def startup_figures(time, current, drop, disable_time, enable_time, fraction,
     ramp_time = time[ramp]
     current_time = band_entry_time(ramp_time, current[ramp], reference, band)
     if current_time is None:
-        fail(f"the supply ramp leaves the current at {current[ramp][-1]:.6g} A, not within "
+        raise NotWorking(f"the supply ramp leaves the current at {current[ramp][-1]:.6g} A, not within "
              f"{100 * fraction:g}% of the {reference:.6g} A reached after the EN toggle, "
              "so the ramp left the macro in another state")
     drop_time = band_entry_time(ramp_time, drop[ramp], ideal_drop, drop_band)
     if drop_time is None:
-        fail(f"the supply ramp leaves the drop across RE at {1e3 * drop[ramp][-1]:.4g} mV "
+        raise NotWorking(f"the supply ramp leaves the drop across RE at {1e3 * drop[ramp][-1]:.4g} mV "
              f"against VT ln N = {1e3 * ideal_drop:.4g} mV, so the macro never reached "
              "its working state")
     progress(f"current settled at {1e6 * current_time:.4g} us to {reference:.6g} A, "
@@ -550,9 +554,21 @@ def run_startup(arguments):
     record = read_wrdata(arguments.file, "tran")
     current = single_vector(record, arguments.current)
     drop = single_vector(record, arguments.drop)
-    settle_time, final_drop = startup_figures(
-        record.scale, current, drop, arguments.disable_time, arguments.enable_time,
-        arguments.fraction, ideal_drop, arguments.tolerance)
+    # Bound the figure by the ramp's window when the working state never came
+    # The time is then at least the moment EN falls, which lies past the row's
+    # limit, so the row fails with a figure rather than with no value.
+    try:
+        settle_time, final_drop = startup_figures(
+            record.scale, current, drop, arguments.disable_time, arguments.enable_time,
+            arguments.fraction, ideal_drop, arguments.tolerance)
+    except NotWorking as reason:
+        ramp = record.scale <= arguments.disable_time
+        if np.count_nonzero(ramp) == 0:
+            fail(f"the record holds no point before EN falls at {arguments.disable_time:.6g} s")
+        settle_time, final_drop = arguments.disable_time, drop[ramp][-1]
+        progress(f"{reason}")
+        progress(f"the macro never reached its working state before EN fell, so "
+                 f"{arguments.name} is the end of that window, a lower bound")
     report(arguments.name, 1e6 * settle_time)
     report("re_drop_mv", 1e3 * final_drop)
 
@@ -790,10 +806,13 @@ across RE within TOLERANCE of VT ln N, with VT at the corner's temperature
                TOLERANCE of VT ln N, in us
   re_drop_mv   the drop across RE at T_OFF
 
-It fails when the current or the drop at the end of the record lies outside
-its band, so that the macro did not start after the toggle either, and when
-the current or the drop at T_OFF lies outside its band, so that the ramp
-left the macro in another state.
+When the current or the drop at the end of the record lies outside its band,
+the macro did not start after the toggle either, and when the current or the
+drop at T_OFF lies outside its band, the ramp left the macro in another
+state. In both cases the macro never reached its working state within the
+ramp's window, so NAME is T_OFF, a lower bound, and standard error says why.
+The script fails on a record that ends before the last 5% can follow T_ON,
+on a window with no points, and on a missing or garbled input.
 """)
     startup.add_argument("file")
     startup.add_argument("--disable-time", type=float, required=True,

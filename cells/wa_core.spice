@@ -64,7 +64,7 @@ xbase_wide3 wide_tap2 wide_tap3 vss rsil w=0.5u l=180.94u
 xbase_wide4 wide_tap3 base_wide vss rsil w=0.5u l=180.94u
 
 * Set the replica current with RE, I = VT ln N / RE = 80 uA
-xemitter emitter_wide vss vss rsil w=2u l=185.3u
+xemitter emitter_wide vss vss rsil w=2u l=186.7u $ about 655 ohm, centres the typical gain on 40.0 dB
 
 * Source the replicas from PA and PB, large for a 0.5% match, VSD(sat) under 0.15 V
 xsource_unit bias pgate vdd vdd sg13_lv_pmos w=200u l=2u ng=20 as=34p ad=34p ps=240u pd=240u $ 80 uA at a VSG of 0.48 V at typical, 400 um^2 of gate for the match

@@ -74,10 +74,12 @@ The bias cell's kick node has a leaker.
   corner. A 0.15/40 um NMOS now holds the node low, and a full-size copy
   (1.7 uA at the slow corner) holds it high when the bias runs.
 
-Typical gain is centred by the ratio alone.
-  With RE of about 650 ohm (rsil, 2/185.3 um) and R2 of 6.8 kohm the
-  typical gain is 40.07 dB in the ac bench (schematic), inside 39.5 to 40.5 dB,
-  so no trim of R2 was needed in this first cut.
+Typical gain is centred by RE alone.
+  With RE of about 655 ohm (rsil, 2/186.7 um) and R2 of 6.8 kohm the
+  typical gain is 40.00 dB in the ac bench (schematic), so no trim of R2 is
+  needed. The first cut had RE at 2/185.3 um and sat at 40.065 dB, and
+  centring it gave gain_mismatch the margin it needs (see the spread of the
+  gain below).
 
 Every npn13G2 heats itself.
   The instances carry no ``selft`` parameter, so they run with the kit's
@@ -279,35 +281,93 @@ typical corner it took 44 s of wall time on one thread, measured by
 ``signoff sim signoff/wakeamp.toml wake --corner typical`` while seven other
 benches ran beside it. That is well under the 5 minutes the CI budget allows.
 
-Crossing outside the corners
-----------------------------
+Crossings outside the corners
+-----------------------------
 
-Hot at low supply binds the OTA's input common mode, so the shortest benches
-were run once with fast transistors and bcs passives at 85 C and 1.14 V by
-``make crossings`` (schematic). Every row that the benches print was met there.
+The locked corners pair each process with its own passive corner. You run the
+crossings with ``make crossings``, which CI does not run. It runs the shortest
+bench of each block (stab_bias for wa_core, stab_ota and stab_cmfb for wa_ota,
+startup for wa_bias) and the supply, noise and wake benches at the seven extra
+corners of ``benches/crossings.toml``, all at 1.14 V. That configuration
+includes the sign-off configuration and only adds corners, so no bench is
+written twice. The figures below come from one run of ``make crossings``
+(CROSSING_JOBS=6) on the extracted core, with wa_ota and wa_bias schematic.
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench
-     - Figure at fast, 1.14 V
-   * - stab_ota
-     - 79.6 deg at 788 kHz
-   * - stab_cmfb
-     - 78.0 deg at 310 kHz
-   * - stab_bias
-     - 63.3 deg at 1.87 MHz
-   * - supply
-     - 0.24 uA in power-down, 2.83 mW enabled
-   * - noise
-     - 1.08 nV/rtHz
-   * - wake
-     - 40.18 dB, HD3 -96.1 dBc
+   * - Crossing
+     - pm_bias
+     - pm_ota
+     - pm_cmfb
+     - startup
+     - power-down, enabled
+     - noise
+     - wake gain, HD3
+   * - ss, bcs, -40 C
+     - 64.6 deg
+     - 84.3 deg
+     - 63.5 deg
+     - 15.7 us
+     - 0.001 uA, 2.59 mW
+     - 0.746 nV/rtHz
+     - 40.37 dB, -76.2 dBc
+   * - ss, bcs, 85 C
+     - 63.1 deg
+     - 80.5 deg
+     - 78.3 deg
+     - 18.5 us
+     - 0.037 uA, 2.80 mW
+     - 1.105 nV/rtHz
+     - 40.17 dB, -93.0 dBc
+   * - ff, wcs, -40 C
+     - 70.1 deg
+     - 87.7 deg
+     - 68.4 deg
+     - 17.2 us
+     - 0.004 uA, 1.91 mW
+     - 0.849 nV/rtHz
+     - 40.07 dB, -75.7 dBc
+   * - ff, wcs, 85 C
+     - 68.5 deg
+     - 83.3 deg
+     - 80.3 deg
+     - 17.0 us
+     - 0.244 uA, 2.00 mW
+     - 1.297 nV/rtHz
+     - 39.43 dB, -94.9 dBc
+   * - ss, wcs, 85 C
+     - 68.5 deg
+     - 83.5 deg
+     - 80.5 deg
+     - 17.6 us
+     - 0.037 uA, 1.99 mW
+     - 1.307 nV/rtHz
+     - 39.43 dB, -94.0 dBc
+   * - ff, bcs, -40 C
+     - 63.6 deg
+     - 84.4 deg
+     - 61.9 deg
+     - 16.9 us
+     - 0.004 uA, 2.60 mW
+     - 0.739 nV/rtHz
+     - 40.37 dB, -76.8 dBc
+   * - ff, bcs, 85 C
+     - 62.9 deg
+     - 79.4 deg
+     - 78.0 deg
+     - 16.2 us
+     - 0.244 uA, 2.83 mW
+     - 1.085 nV/rtHz
+     - 40.18 dB, -96.1 dBc
 
-The other crossings (slow transistors at low supply and -40 C with bcs
-passives, fast transistors with wcs passives) have not been run yet. The
-locked corners pair each process with its own passive corner, so these need
-scratch decks of their own.
+Every figure meets its row, and the wake error stays under 3.2e-6 % at every
+crossing. The lowest gain, 39.43 dB, comes with wcs passives at 85 C, 0.64 dB
+below the typical gain and inside the 1 dB spread that the specification
+allows at every corner. Note that ``signoff sim --corner`` judges every row at
+the corners it names, so it prints function_typ, a row of the typical corner
+only, as missed at those two crossings. The worst noise, 1.307 nV/rtHz, comes
+with slow transistors and wcs passives at 85 C.
 
 Plots
 -----

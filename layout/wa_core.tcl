@@ -410,7 +410,7 @@ proc bar_group {x y type length width pitch nets} {
 puts "drawing the resistors"
 set resistor_y [expr {$tier_base + 4.0}]
 set x 2.0
-set x [bar_group $x $resistor_y rsil 185.3 2.0 5.5 {{vss emitter_wide}}]
+set x [bar_group $x $resistor_y rsil 186.7 2.0 5.5 {{vss emitter_wide}}]
 set x [bar_group [expr {$x + 3.0}] $resistor_y rsil 142.3 2.0 5.5 {{cp vdd} {cn vdd}}]
 set x [bar_group [expr {$x + 3.0}] $resistor_y rsil 143.1 1.0 4.5 {{inp bias} {inn bias}}]
 

@@ -426,6 +426,14 @@ def write_startup(path, ramp_current, ramp_drop, toggle_current, toggle_drop,
     write_wrdata(path, "time", time, {"supply_current": current, "re_drop": drop})
 
 
+def assert_not_working(result, phrase):
+    """The figure is the end of the ramp's window, and standard error says why."""
+    figures = figures_of(result)
+    assert figures["t_settle_us"] == pytest.approx(1e6 * DISABLE_TIME, rel=1e-9)
+    assert phrase in result.stderr
+    assert "lower bound" in result.stderr
+
+
 def run_startup(folder, temperature="27", *extra):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
     environment.pop("SIGNOFF_TEMP", None)
@@ -455,42 +463,42 @@ def test_startup_takes_the_drop_at_the_corner_temperature(tmp_path):
     write_startup(tmp_path / "startup.txt", 1.7e-3, drop, 1.7e-3, drop)
     figures = figures_of(run_startup(tmp_path, "-40"))
     assert figures["re_drop_mv"] == pytest.approx(41.30, abs=0.01)
-    assert_fails(run_startup(tmp_path, "27"), "working state")
+    assert_not_working(run_startup(tmp_path, "27"), "working state")
 
 
-def test_startup_fails_on_a_dead_start_that_the_toggle_repeats(tmp_path):
+def test_startup_bounds_a_dead_start_that_the_toggle_repeats(tmp_path):
     write_startup(tmp_path / "startup.txt", 0.2e-3, 1e-8, 0.2e-3, 1e-8)
-    assert_fails(run_startup(tmp_path), "working state")
+    assert_not_working(run_startup(tmp_path), "working state")
 
 
-def test_startup_fails_on_a_dead_ramp_that_the_toggle_starts(tmp_path):
+def test_startup_bounds_a_dead_ramp_that_the_toggle_starts(tmp_path):
     drop = ideal_drop(27)
     write_startup(tmp_path / "startup.txt", 0.2e-3, 1e-8, 2e-3, drop)
-    assert_fails(run_startup(tmp_path), "another state")
+    assert_not_working(run_startup(tmp_path), "another state")
 
 
-def test_startup_fails_on_a_start_that_the_toggle_loses(tmp_path):
+def test_startup_bounds_a_start_that_the_toggle_loses(tmp_path):
     drop = ideal_drop(27)
     write_startup(tmp_path / "startup.txt", 2e-3, drop, 0.3e-3, 1e-8)
-    assert_fails(run_startup(tmp_path), "after the EN toggle")
+    assert_not_working(run_startup(tmp_path), "after the EN toggle")
 
 
-def test_startup_fails_on_a_shifted_working_state(tmp_path):
+def test_startup_bounds_a_shifted_working_state(tmp_path):
     drop = 1.08 * ideal_drop(27)
     write_startup(tmp_path / "startup.txt", 2.4e-3, drop, 2.4e-3, drop)
-    assert_fails(run_startup(tmp_path), "working state")
+    assert_not_working(run_startup(tmp_path), "working state")
 
 
-def test_startup_fails_on_a_drop_of_swapped_sign(tmp_path):
+def test_startup_bounds_a_drop_of_swapped_sign(tmp_path):
     drop = ideal_drop(27)
     write_startup(tmp_path / "startup.txt", 2e-3, -drop, 2e-3, -drop)
-    assert_fails(run_startup(tmp_path), "working state")
+    assert_not_working(run_startup(tmp_path), "working state")
 
 
-def test_startup_fails_when_the_ramp_settles_too_late_for_the_record(tmp_path):
+def test_startup_bounds_a_ramp_that_settles_too_late(tmp_path):
     drop = ideal_drop(27)
     write_startup(tmp_path / "startup.txt", 2e-3, drop, 2e-3, drop, ramp_current_tau=200e-6)
-    assert_fails(run_startup(tmp_path), "another state")
+    assert_not_working(run_startup(tmp_path), "another state")
 
 
 def test_startup_fails_when_the_record_ends_too_soon(tmp_path):
