@@ -155,3 +155,36 @@ QA at the same pair current always costs emitters. The best split within
 4,000 emitters and 800 instances gives an estimated sigma only 16% below the
 first cut's while it uses the whole chip's budget, so the first cut's sizes
 were kept. The core holds 3,688 emitters.
+
+gain_mismatch missed on the extracted core
+------------------------------------------
+
+The first sign-off run on the extracted core gave gain_mismatch samples from
+39.853 to 40.556 dB (mean 40.026 dB, sigma 0.161 dB), so sample 18 missed the
+40.5 dB limit. The extracted netlist holds the devices in another order than
+the schematic, so each fixed seed draws a new set of mismatch values, and the
+schematic run of the same design had given 39.789 to 40.348 dB. Three
+attempts were made.
+
+#. First cut's sizes, typical gain 40.065 dB: missed, 40.556 dB at sample 18
+   (``signoff run signoff/wakeamp.toml``, extracted core).
+#. Replica branch doubled: sigma 0.079 dB on the schematic with every other
+   row met, but the core broke the kit's emitter limit (see above), so it was
+   not kept.
+#. Typical gain centred on 40.00 dB by lengthening RE from 185.3 to 186.7 um:
+   met, 39.788 to 40.492 dB (``signoff sim signoff/wakeamp.toml ac --samples
+   20``, extracted core).
+
+The row is met, but by only 0.008 dB at its worst sample, and a change that
+reorders the netlist draws new samples. The spread itself is set by the kit's
+10% area error per npn13G2 instance and by the emitter limit.
+
+Planted start-up faults counted as errors
+-----------------------------------------
+
+The start-up figure first failed its script outright when the macro never
+reached its working state. The sign-off then reported both start-up faults
+as errors of the run, not as a row going from pass to fail, so neither counted
+as caught. The script now prints the end of the ramp's window (520 us, after
+the 500 us limit) as a lower bound and says why on standard error, so the row
+fails with a figure.
