@@ -372,14 +372,20 @@ def time_weighted_mean(time, values):
     return float(area / (time[-1] - time[0]))
 
 
-def settling_time(time, values, fraction):
-    """Time after which values stay within fraction of their settled value."""
+def tail_mean(time, values, what):
+    """The last 5% of the record and the time-weighted mean of values over it."""
     tail = time >= time[-1] - SETTLED_TAIL_FRACTION * (time[-1] - time[0])
     if np.count_nonzero(tail) < 2:
         fail("the last 5% of the record holds fewer than two points")
-    settled = time_weighted_mean(time[tail], values[tail])
-    if settled == 0:
-        fail("the settled value is zero, so a relative band has no width")
+    mean = time_weighted_mean(time[tail], values[tail])
+    if mean == 0:
+        fail(f"{what} is zero, so a relative band has no width")
+    return tail, mean
+
+
+def settling_time(time, values, fraction):
+    """Time after which values stay within fraction of their settled value."""
+    tail, settled = tail_mean(time, values, "the settled value")
     band = fraction * abs(settled)
 
     outside = np.abs(values - settled) > band
@@ -437,22 +443,18 @@ def startup_figures(time, current, drop, disable_time, enable_time, fraction,
     if tail_start <= enable_time:
         fail(f"the last 5% of the record starts at {tail_start:.6g} s, before EN rises "
              f"again at {enable_time:.6g} s; lengthen the run")
-    tail = time >= tail_start
-    if np.count_nonzero(tail) < 2:
-        fail("the last 5% of the record holds fewer than two points")
-    reference = time_weighted_mean(time[tail], current[tail])
-    if reference == 0:
-        fail("the supply current after the EN toggle is zero, so a relative band has no width")
+    tail, reference = tail_mean(time, current, "the supply current after the EN toggle")
     band = fraction * abs(reference)
     if np.any(np.abs(current[tail] - reference) > band):
-        raise NotWorking(f"the supply current does not settle within {100 * fraction:g}% of "
-             f"{reference:.6g} A after the EN toggle")
+        raise NotWorking(f"the supply current does not settle within {100 * fraction:g}% "
+                         f"of {reference:.6g} A after the EN toggle")
 
     # Check the working state after the toggle
     drop_band = tolerance * ideal_drop
     if np.any(np.abs(drop[tail] - ideal_drop) > drop_band):
-        raise NotWorking(f"after the EN toggle the drop across RE is {1e3 * drop[-1]:.4g} mV against "
-             f"VT ln N = {1e3 * ideal_drop:.4g} mV, so the macro is not in its working state")
+        raise NotWorking(f"after the EN toggle the drop across RE is {1e3 * drop[-1]:.4g} mV "
+                         f"against VT ln N = {1e3 * ideal_drop:.4g} mV, so the macro is not "
+                         "in its working state")
 
     # Settle the ramp against the reference and the ideal drop
     ramp = time <= disable_time
@@ -461,14 +463,14 @@ def startup_figures(time, current, drop, disable_time, enable_time, fraction,
     ramp_time = time[ramp]
     current_time = band_entry_time(ramp_time, current[ramp], reference, band)
     if current_time is None:
-        raise NotWorking(f"the supply ramp leaves the current at {current[ramp][-1]:.6g} A, not within "
-             f"{100 * fraction:g}% of the {reference:.6g} A reached after the EN toggle, "
-             "so the ramp left the macro in another state")
+        raise NotWorking(f"the supply ramp leaves the current at {current[ramp][-1]:.6g} A, "
+                         f"not within {100 * fraction:g}% of the {reference:.6g} A reached "
+                         "after the EN toggle, so the ramp left the macro in another state")
     drop_time = band_entry_time(ramp_time, drop[ramp], ideal_drop, drop_band)
     if drop_time is None:
-        raise NotWorking(f"the supply ramp leaves the drop across RE at {1e3 * drop[ramp][-1]:.4g} mV "
-             f"against VT ln N = {1e3 * ideal_drop:.4g} mV, so the macro never reached "
-             "its working state")
+        raise NotWorking(f"the supply ramp leaves the drop across RE at "
+                         f"{1e3 * drop[ramp][-1]:.4g} mV against VT ln N = "
+                         f"{1e3 * ideal_drop:.4g} mV, so the macro never reached its working state")
     progress(f"current settled at {1e6 * current_time:.4g} us to {reference:.6g} A, "
              f"drop across RE at {1e6 * drop_time:.4g} us to "
              f"{1e3 * drop[ramp][-1]:.4g} mV against {1e3 * ideal_drop:.4g} mV")

@@ -86,8 +86,9 @@ Every npn13G2 heats itself.
   self-heating model. The extracted netlist gives each npn13G2 only its nx,
   and the schematic must be the same circuit. The plan allowed ``selft=0``
   because no device heats by more than 0.01 K, and the figures agree. With the
-  default the ac bench at the slow corner gave 40.061 dB against 40.065 dB,
-  and the startup and supply benches ran to the same figures (schematic).
+  default the ac bench gave 40.061 dB at the slow corner (``signoff sim``,
+  schematic, first cut's sizes), where the review of the first cut had read
+  40.065 dB with ``selft=0``.
   The thermal node of each device needs a seed of its own, as the next
   section explains.
 
@@ -158,10 +159,10 @@ bench probes or seeds is labelled on metal in the top cell.
      - Value
      - Run
    * - Area
-     - 278,029 um2
+     - 278,718 um2
      - ``signoff run signoff/wa_core.toml --only drc,lvs,pex``
    * - Wiring capacitance
-     - 6,833 fF (extracted, capacitance only)
+     - 6,835 fF (extracted, capacitance only)
      - same run
    * - DRC errors in the kit's KLayout deck
      - 0
@@ -183,6 +184,20 @@ pair rows) can take dummies again, each of which counts against the emitter
 limit below. The extraction also gives each of the 22 resistor bodies a
 floating node of its own, which carries 654 fF in total that reaches neither
 terminal (read from ``build/extracted/wa_core.spice``).
+
+The core's own bench
+--------------------
+
+``signoff/wa_core.toml`` signs off the drawn core alone, with its one row
+pm_core. Its bench ``benches/core_stab.sp`` breaks the auto-bias loop between
+the error amplifier's output and the gates of PA and PB with Tian's probe. The
+bench sources ib_ea with 5 uA in parallel with 10 Mohm and 20 fF, as wa_bias's
+PMOS mirror does, and drives enable and disable through 1 kohm with 10 ns
+edges. Each collector is loaded by R1 into a summing node that carries a copy
+of the OTA's 3000/4 um input device, and by R2 to a node held at the
+collectors' common mode, as the OTA's common-mode loop holds its outputs.
+pm_core is 66.6, 70.7 and 63.0 degrees at the typical, slow and fast corners
+(extracted core, ``.ci/run``), close to pm_bias in the whole macro.
 
 Spread of the gain
 ------------------
@@ -255,8 +270,11 @@ over the last 40 us, after the second start. The auto-bias loop sets the drop
 across RE to VT ln N with N = 1000/128, so that drop shows the working state
 whatever the corner. ``measure.py startup`` reports the later of two times
 before EN falls, when the supply current stays within 1% of the reference and
-when the drop stays within 5% of VT ln N at the corner's temperature. It fails
-outright when either is still outside its band at 520 us or after the toggle.
+when the drop stays within 5% of VT ln N at the corner's temperature. When
+either is still outside its band at 520 us or after the toggle, the macro
+never reached its working state, and the script prints 520 us, the end of the
+ramp's window, as a lower bound. That figure lies past the row's 500 us, so
+the row fails with a value, and standard error says why.
 The 5% covers the model's emission coefficient of 1.018 and QA's base-current
 shortfall. The toggle alone would not catch a dead start, because a start-up
 that is broken at the ramp is broken at the toggle too.
@@ -264,22 +282,94 @@ that is broken at the ramp is broken at the toggle too.
 Two planted faults guard the check, each drawn in the layout as well as the
 schematic. ``start_injector_gate_on_enable`` straps the injector's gate to
 enable, so the start-up never fires. The drop after the toggle then stays
-under 0.03 mV at every corner, and the row gets no value (extracted core,
-``signoff sim`` in a patched copy). ``start_sense_sink_swapped`` swaps the
-sizes of the start-up's sense and sink, so the injector never turns off. The
-drop then sits 7 to 10% above VT ln N and the row again gets no value at every
-corner (same run). Sizing alone cannot keep this start-up from firing, because
+under 0.03 mV at every corner (extracted core, ``signoff sim`` in a patched
+copy). ``start_sense_sink_swapped`` swaps the sizes of the start-up's sense
+and sink, so the injector never turns off, and the drop then sits 7 to 10%
+above VT ln N at every corner (same run). Both faults are caught by the
+startup row in the sign-off's faults check. Sizing alone cannot keep this start-up from firing, because
 the sense carries nothing in the zero-current state, where pgate sits at vdd.
 A minimum-width injector (0.15/2 um) still started every corner within 20 us
 (schematic, scratch copy).
 
+Schematic against extracted core
+--------------------------------
+
+The table gives each row's worst figure over the typical, slow and fast
+corners twice. The extracted column comes from ``.ci/run`` on a clean clone
+(``signoff run`` on both configurations), with wa_core extracted and wa_ota
+and wa_bias schematic. The schematic column comes from ``signoff sim
+signoff/wakeamp.toml`` with every bench, ``--schematic`` and 20 samples, and
+from ``signoff sim signoff/wa_core.toml core_stab --schematic``, on the same
+sources. The gain_mismatch samples differ more than the other rows, because
+the extracted netlist holds its devices in another order, so each fixed seed
+draws other mismatch values.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Schematic
+     - Extracted core
+   * - gain_typ
+     - 40.000 dB
+     - 40.000 dB
+   * - gain_max, gain_min
+     - 39.997 to 40.126 dB
+     - 39.997 to 40.126 dB
+   * - gain_mismatch, 20 samples
+     - 39.725 to 40.283 dB
+     - 39.788 to 40.492 dB
+   * - response
+     - 0.216 dB
+     - 0.215 dB
+   * - noise
+     - 1.081 nV/rtHz
+     - 1.081 nV/rtHz
+   * - power_on
+     - 2.414 mW
+     - 2.413 mW
+   * - power_down
+     - 0.263 uA
+     - 0.263 uA
+   * - wake
+     - 2.3e-6 %
+     - 3.5e-6 %
+   * - startup
+     - 16.9 us
+     - 16.6 us
+   * - function_typ
+     - 40.007 dB
+     - 40.007 dB
+   * - function
+     - 40.004 to 40.133 dB
+     - 40.004 to 40.133 dB
+   * - hd3 (stretch)
+     - -75.06 dBc
+     - -75.06 dBc
+   * - pm_ota
+     - 79.1 deg
+     - 78.8 deg
+   * - pm_cmfb
+     - 69.7 deg
+     - 69.7 deg
+   * - pm_bias
+     - 63.1 deg
+     - 62.6 deg
+   * - pm_core (wa_core alone)
+     - 63.7 deg
+     - 63.0 deg
+
+The extracted wiring (6,835 fF in all, up to about 1.2 pF on a single net such
+as emitter_wide) moves no figure by more than 0.6 degrees or 0.001 dB, apart
+from the mismatch draw.
+
 Wake-bench run time
 -------------------
 
-The wake bench is a 2.02 ms transient with a 0.5 us step limit. At the
-typical corner it took 44 s of wall time on one thread, measured by
-``signoff sim signoff/wakeamp.toml wake --corner typical`` while seven other
-benches ran beside it. That is well under the 5 minutes the CI budget allows.
+The wake bench is a 2.02 ms transient with a 0.5 us step limit. In the
+``.ci/run`` above, with eight runs sharing eight cores, it took 114 s at the
+typical corner, 138 s at the slow corner and 457 s at the fast one (wall time
+read from the run folders). The whole of ``.ci/run`` took about 20 minutes.
 
 Crossings outside the corners
 -----------------------------
@@ -375,13 +465,23 @@ Plots
 ``doc/plots/make_plots.py`` draws the gain against frequency at the three
 corners and the start of the wake transient from the last ``make signoff``
 run, into ``doc/plots/gain.png`` and ``doc/plots/wake.png``. Both come from
-the schematic.
+the ``.ci/run`` above, with wa_core extracted. ``make layout-plot`` draws
+``doc/plots/layout.png`` from the built GDS.
 
-Known weaknesses of this first cut
-----------------------------------
+Known weaknesses
+----------------
 
 These were seen in the block runs and gate no row. They are noted for the next
 pass over each block.
+
+- gain_mismatch is met by only 0.008 dB at its worst sample on the extracted
+  core, and the spread cannot shrink much within the kit's emitter limit (see
+  the spread of the gain above).
+- The macro holds 3,688 npn13G2 emitters, which leaves only 312 of the 4,000
+  per chip that the kit recommends for the rest of the radio chip.
+- The npn13G2 arrays have no dummy devices at their edges.
+- The extraction leaves the area capacitance of each resistor body (654 fF
+  in all) on a floating node.
 
 - The OTA alone reads 6.7 to 7.2 nV/rtHz at 10 kHz at the three 85 C
   crossings, above its own budget of 6 nV/rtHz (scratch stand-in bench of
@@ -390,7 +490,7 @@ pass over each block.
 - The OTA's input pair (3000/4 um per side) and its two 25 pF Miller
   capacitors dominate its area.
 - The output offset over 20 mismatch samples has a sigma of 40 mV (ac bench,
-  schematic), against about 32 mV in the plan.
+  extracted core), against about 32 mV in the plan.
 - ib_ea and ib_ota move from -34% to +43% of their typical values over the
   corners, as a constant-gm bias with rppd does (scratch run of wa_bias).
 - The OTA's output common mode sits up to 4.4 mV above the collector common

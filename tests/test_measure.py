@@ -767,11 +767,13 @@ def test_operating_point_passes_a_direct_solution(tmp_path):
     assert "2 analyses" in result.stderr
 
 
-def test_operating_point_fails_on_pseudo_transient(tmp_path):
-    log = tmp_path / "run.log"
-    log.write_text("Doing analysis at TEMP = -40.000000\nmeasure: trusted operating point follows\n"
-                   "Doing analysis at TEMP = -40.000000\nWarning: source stepping failed\n"
-                   "Note: Transient op started\nNote: Transient op finished successfully\n")
+@pytest.mark.parametrize("before", ["", "thermal seed"])
+def test_operating_point_fails_on_pseudo_transient(tmp_path, before):
+    prefix = thermal_warning("xdut.xcore.x82.t") if before else ""
+    (tmp_path / "run.log").write_text(
+        prefix + "Doing analysis at TEMP = -40.000000\nmeasure: trusted operating point follows\n"
+        "Doing analysis at TEMP = -40.000000\nWarning: source stepping failed\n"
+        "Note: Transient op started\nNote: Transient op finished successfully\n")
     result = run_measure(tmp_path, "operating-point", "run.log")
     print(result.stderr)
     assert result.returncode == 1
@@ -854,17 +856,6 @@ def test_operating_point_fails_on_a_net_that_only_looks_thermal(tmp_path, name):
     print(result.stderr)
     assert result.returncode == 1
     assert f"a nodeset names {name}," in result.stderr
-
-
-def test_operating_point_fails_on_pseudo_transient_beside_thermal_seeds(tmp_path):
-    (tmp_path / "run.log").write_text(
-        thermal_warning("xdut.xcore.x82.t") + "measure: trusted operating point follows\n"
-        "Doing analysis at TEMP = 85.000000\nWarning: source stepping failed\n"
-        "Note: Transient op started\nNote: Transient op finished successfully\n")
-    result = run_measure(tmp_path, "operating-point", "run.log")
-    print(result.stderr)
-    assert result.returncode == 1
-    assert "pseudo-transient" in result.stderr
 
 
 def test_operating_point_fails_on_a_log_cut_among_the_thermal_seeds(tmp_path):

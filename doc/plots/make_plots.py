@@ -14,7 +14,7 @@ import measure  # noqa: E402
 
 RUNS = PROJECT / "build" / "signoff" / "wakeamp" / "spec"
 CORNERS = ["typical", "slow", "fast"]
-SOURCE = "signoff run signoff/wakeamp.toml, schematic"
+SOURCE = "signoff run signoff/wakeamp.toml, wa_core extracted"
 
 
 def read(bench, corner, name, analysis):

@@ -12,6 +12,8 @@ gain against rsil loads is a ratio of rsil resistors and stays flat over
 temperature and process. A fully differential two-stage Miller OTA, closed by
 rsil resistors, supplies the rest of the gain and drives the modulator's
 sampling input. A constant-gm bias feeds the error amplifier and the OTA.
+The core is drawn common-centroid in Magic, and every row simulates its
+extracted layout.
 
 ```
   loop           wa_core                               wakeamp top
@@ -28,62 +30,94 @@ sampling input. A constant-gm bias feeds the error amplifier and the OTA.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/wakeamp.toml` on the
-schematic (transistors with estimated wire loads). No layout is drawn yet, so
-none comes from an extracted layout. The worst value over the typical, slow
-and fast corners is given.
+Every figure below comes from one run of `.ci/run` on a clean clone, which runs
+`signoff run` on `signoff/wakeamp.toml` and `signoff/wa_core.toml`. wa_core is
+simulated from its extracted layout (capacitance only) in every row, while
+wa_ota and wa_bias are simulated from their schematics, because only the core
+is drawn. The sign-off labels such mixed rows "met on the schematic". The worst
+value over the typical, slow and fast corners is given.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Gain at 10 kHz, typical | 39.5 to 40.5 dB | 40.07 dB | typical |
-| Gain at 10 kHz, every corner | 38.5 to 41.5 dB | 40.07 to 40.19 dB | slow, fast |
-| Gain over 20 mismatch samples | 39.5 to 40.5 dB | 39.79 to 40.30 dB | typical |
+| Gain at 10 kHz, typical | 39.5 to 40.5 dB | 40.00 dB | typical |
+| Gain at 10 kHz, every corner | 38.5 to 41.5 dB | 40.00 to 40.13 dB | slow, fast |
+| Gain over 20 mismatch samples | 39.5 to 40.5 dB | 39.79 to 40.49 dB | typical |
 | Spread of gain from typical | 1 dB or less | 0.13 dB | |
 | Response from 300 Hz to 50 kHz | 3 dB or less | 0.22 dB | slow |
 | Input noise at 10 kHz | 1.5 nV/rtHz or less | 1.08 nV/rtHz | fast |
-| Power when enabled | 3.2 mW or less | 2.43 mW | typical |
+| Power when enabled | 3.2 mW or less | 2.41 mW | typical |
 | Power-down current | 2 uA or less | 0.26 uA | fast |
-| Wake-up error 1 ms after EN | 1% or less | 1.2e-6 % | typical |
-| Start-up from a supply ramp | 500 us or less | 16.9 us | slow |
-| Transient gain, 1 mV EMF | 39.5 to 40.5 dB (typical) | 40.07 dB | typical |
-| Phase margin, OTA loop | 55 deg or more | 79 deg | fast |
-| Phase margin, CMFB loop | 55 deg or more | 70 deg | slow |
-| Phase margin, auto-bias loop | 55 deg or more | 63 deg | fast |
-| HD3 at 100 mV peak output (stretch) | -70 dBc or better | -74.9 dBc | slow |
+| Wake-up error 1 ms after EN | 1% or less | 3.5e-6 % | slow |
+| Start-up from a supply ramp | 500 us or less | 16.6 us | slow |
+| Transient gain, 1 mV EMF | 39.5 to 40.5 dB (typical) | 40.01 dB | typical |
+| Phase margin, OTA loop | 55 deg or more | 78.8 deg | fast |
+| Phase margin, CMFB loop | 55 deg or more | 69.7 deg | slow |
+| Phase margin, auto-bias loop | 55 deg or more | 62.6 deg | fast |
+| Phase margin, auto-bias loop of wa_core alone | 55 deg or more | 63.0 deg | fast |
+| HD3 at 100 mV peak output (stretch) | -70 dBc or better | -75.1 dBc | slow |
 | Model against transistors | 0.5 dB or less | not built | |
+
+Note that the 20 mismatch samples meet their row by only 0.008 dB at sample 18.
+The spread is set by QA's area mismatch, and `doc/design.rst` explains why it
+could not be cut within the kit's limit on npn13G2 emitters.
 
 `doc/plots/gain.png` shows the gain against frequency at the three corners and
 `doc/plots/wake.png` the start of the wake transient, both from the same run.
-
-The output offset of the 20 mismatch samples spans -67 mV to +71 mV
+The output offset of the 20 mismatch samples spans -45 mV to +82 mV
 (sigma 40 mV), printed by the ac bench as `offset_mv`. It gates nothing.
+
+## Layout of the core
+
+![wa_core layout](doc/plots/layout.png)
+
+`layout/wa_core.tcl` draws wa_core in Magic from the kit's npn13G2 PCell and
+Magic's device generators. The pair, the replicas QA and QB share one
+common-centroid array whose four emitter centroids coincide, PA and PB are
+interdigitated finger by finger, and the error amplifier's pair and the
+replica base resistors are laid out ABBA. The kit's KLayout deck finds no DRC
+error in it, and its LVS matches the schematic.
+
+| Figure | Value |
+|---|---|
+| Area (wa_core.area_um2) | 278,718 um2 |
+| Extracted wiring capacitance (wa_core.wiring_fF) | 6,835 fF |
+| npn13G2 emitters | 3,688 |
 
 ## Using it
 
-You need ngspice 45, Python 3 with numpy and pytest, the IHP SG13G2 kit under
-`$PDK_ROOT`, and `signoff`, the project's sign-off command, which is a
-required tool. Two commands cover normal work:
+You need ngspice 45, Magic, Netgen, KLayout, Python 3 with numpy and pytest,
+the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off
+command, which is a required tool. The last line of `signoff run` is its
+verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+everything that failed is listed in `signoff/pending`, which CI prints.
+`.ci/run` installs what it needs and calls `make test` and then
+`make signoff`.
 
 | Command | What it does |
 |---|---|
-| `make signoff` | runs `signoff run signoff/wakeamp.toml`, every bench at every corner, the mismatch run and the planted fault |
-| `make test` | runs the tests of the project's own measurement code |
+| `make test` | extracts the drawn core, then runs the tests of the project's own measurement code and of the operating-point seeds |
+| `make signoff` | draws the core and runs `signoff run` on `signoff/wakeamp.toml` (every bench at every corner, the mismatch run and three planted circuit faults) and on `signoff/wa_core.toml` (DRC, LVS, extraction, the core's own loop and the layout fault) |
+| `make layout` | draws the core into `build/gds/wa_core.gds` |
+| `make layout-plot` | draws `doc/plots/layout.png` from the built GDS |
+| `make extract` | extracts the drawn core into `build/extracted`, which the seed files name |
+| `make sim BENCH=wake CORNER=typical` | runs one bench at one corner while you design |
+| `make crossings` | runs each block's shortest bench and the row benches at seven crossings of process, passives and temperature at 1.14 V, outside CI |
 
-The last line of `signoff run` is its verdict. Only `SIGNOFF PASS` is signed
-off. `SIGNOFF OPEN` means that everything that failed is listed in
-`signoff/pending`, which CI prints. While you design, run one bench at one
-corner with `make sim BENCH=wake CORNER=typical`, and the crossing of fast
-transistors at 1.14 V with `make crossings`, which CI does not run.
+When you change a cell or the layout, run `make extract` and
+`python3 benches/make_guess.py`, because the seed files name every net and
+every npn13G2's thermal node of both netlists, and `make test` fails on a
+stale seed.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | cells/ | wa_core, wa_ota, wa_bias and the top level wakeamp, hand-written SPICE |
-| benches/ | the ngspice decks, their fixture, the operating-point seed and `measure.py` |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | tests of `measure.py`, and the planted fault in tests/faults/ |
-| doc/ | design notes, the design review findings and the design failures |
+| layout/ | the Magic script of wa_core and its two small KLayout helpers |
+| benches/ | the ngspice decks, their fixture, the operating-point seeds, the crossing corners and `measure.py` |
+| signoff/ | the two sign-off configurations, the locked limits and the pending list |
+| tests/ | tests of `measure.py` and of the seeds, their cases, and the planted faults in tests/faults/ |
+| doc/ | design notes, the design review findings, the design failures and the plots |
 
 `doc/design.rst` explains where the circuit departs from its plan,
 `doc/design_review.rst` keeps the review's failing cases and the runs that
@@ -91,6 +125,6 @@ cover them, and `doc/failures.rst` records each failure met while designing.
 
 ## Not done yet
 
-The common-centroid layout of wa_core, the Python model, the fault that must
-move a figure of the model and the layout fault are not built. They stand in
-`signoff/pending`, so the verdict is `SIGNOFF OPEN`.
+The Python model and the fault that must move a figure of the model are not
+built. They stand in `signoff/pending`, so the verdict of the macro is
+`SIGNOFF OPEN`. The core's own configuration ends `SIGNOFF PASS`.
