@@ -47,15 +47,18 @@ set wr_singlescale
 set wr_vecnames
 wrdata model_ota_gain.dat gain
 
-* Refer the output noise to the input by the same gain
-noise v(outp, outn) vdrive_p lin 1 10e3 10e3
+* Refer the output noise to the input by the same gain, at 1 kHz for the flicker noise and at 10 kHz
+noise v(outp, outn) vdrive_p dec 1 1e3 10e3
 setplot noise1
 let output_noise = onoise_spectrum
 setplot ac1
-let gain_10k = abs((v(outp) - v(outn))/(v(sum_p) - v(sum_n)))
-meas ac gain_at_10k find gain_10k at=10e3
+let gain_magnitude = abs((v(outp) - v(outn))/(v(sum_p) - v(sum_n)))
+meas ac gain_at_1k find gain_magnitude at=1e3
+meas ac gain_at_10k find gain_magnitude at=10e3
 setplot noise1
-let ota_noise_nv = 1e9*output_noise/ac1.gain_at_10k
+let ota_noise_1k_nv = 1e9*output_noise[0]/ac1.gain_at_1k
+let ota_noise_nv = 1e9*output_noise[1]/ac1.gain_at_10k
+print ota_noise_1k_nv
 print ota_noise_nv
 .endc
 .end

@@ -270,8 +270,9 @@ def ota(folder, header, netlist, values, measured):
                          + weight * (math.log10(record.scale[k]) - math.log10(record.scale[k - 1])))
 
     noise = printed(text, "ota_noise_nv", "model_ota") * 1e-9
+    noise_1k = printed(text, "ota_noise_1k_nv", "model_ota") * 1e-9
     return {"ota_dc_gain": dc_gain, "ota_first_pole_hz": first_pole,
-            "ota_second_pole_hz": second_pole, "ota_noise_v": noise}
+            "ota_second_pole_hz": second_pole, "ota_noise_v": noise, "ota_noise_1k_v": noise_1k}
 
 
 def stage(folder, header, netlist, values, measured, geometry):

@@ -48,6 +48,7 @@ PARAMETERS = {
     "ota_first_pole_hz": "first pole of wa_ota's open-loop gain",
     "ota_second_pole_hz": "second pole of wa_ota's open-loop gain",
     "ota_noise_v": "input noise density of wa_ota at 10 kHz, V/rtHz",
+    "ota_noise_1k_v": "input noise density of wa_ota at 1 kHz, V/rtHz",
     "ota_hd3_dbc": "HD3 of the second stage alone at ota_hd3_output_v",
     "ota_hd3_output_v": "peak differential output of the HD3 reference",
     "bias_start_s": "time from EN until the bias currents are within 1%",
@@ -91,6 +92,9 @@ def load_parameters(path):
     for name in positive:
         if parameters[name] <= 0:
             raise ModelError(f"{path}: {name} is {parameters[name]}, not positive")
+    if parameters["ota_noise_1k_v"] < parameters["ota_noise_v"]:
+        raise ModelError(f"{path}: ota_noise_1k_v is below ota_noise_v, so the OTA would have no flicker noise "
+                         "but less noise at 1 kHz")
     if parameters["ota_hd3_dbc"] >= 0:
         raise ModelError(f"{path}: ota_hd3_dbc is {parameters['ota_hd3_dbc']}, not below the fundamental")
 
@@ -248,8 +252,16 @@ def noise_contributions(p, frequency):
     contributions["R1"] = 2 * thermal_noise(p, p["input_ohm"]) * to_bases
     contributions["R2"] = 2 * thermal_noise(p, p["feedback_ohm"]) * (source / p["feedback_ohm"]) ** 2 * to_bases
     ota_to_source = (source + p["feedback_ohm"]) / p["feedback_ohm"]
-    contributions["OTA"] = (p["ota_noise_v"] * ota_to_source) ** 2 * to_bases
+    contributions["OTA"] = ota_noise(p, frequency) * ota_to_source ** 2 * to_bases
     return contributions
+
+
+def ota_noise(p, frequency):
+    """Input noise of wa_ota, V^2/Hz, a white floor plus a 1/f part through its values at 1 and 10 kHz."""
+    at_1k = p["ota_noise_1k_v"] ** 2
+    at_10k = p["ota_noise_v"] ** 2
+    flicker = (at_1k - at_10k) / (1 / 1e3 - 1 / 10e3)
+    return at_10k - flicker / 10e3 + flicker / frequency
 
 
 def noise_density(p, frequency):

@@ -103,6 +103,23 @@ def test_ota_noise_is_referred_through_both_gains():
     assert math.sqrt(ota) == pytest.approx(expected, rel=1e-4)
 
 
+def test_ota_flicker_noise_through_two_points():
+    # Known answer: 12 nV at 1 kHz and 6 nV at 10 kHz give a + b/f with b = 1.2e-13 and a = 2.4e-17
+    p = with_values(ota_noise_1k_v=12e-9, ota_noise_v=6e-9)
+    assert wakeamp.ota_noise(p, 1e3) == pytest.approx(144e-18, rel=1e-9)
+    assert wakeamp.ota_noise(p, 10e3) == pytest.approx(36e-18, rel=1e-9)
+    assert wakeamp.ota_noise(p, 100e3) == pytest.approx(24e-18 + 1.2e-18, rel=1e-9)
+
+
+def test_ota_noise_falling_below_1k_fails(tmp_path):
+    raw = json.loads((CASES / "model_ideal.json").read_text())
+    raw["ota_noise_1k_v"] = 3e-9
+    path = tmp_path / "noise.json"
+    path.write_text(json.dumps(raw))
+    with pytest.raises(wakeamp.ModelError, match="no flicker"):
+        wakeamp.load_parameters(path)
+
+
 def test_pair_hd3_known_answer():
     # Known answer: (v / n VT)^2 / 96 for the grounded-emitter pair
     p = ideal()
