@@ -45,6 +45,63 @@ crossings: layout
 		fi; \
 	done
 
+# Record HD3 against output amplitude at the three corners, outside CI
+HD3_CORNERS = typical,slow,fast
+HD3_EMF_PEAKS = 0.1m,0.3m,1m,3m
+HD3_JOBS = 3
+HD3_SWEEP = signoff sim benches/distortion.toml hd3_sweep --corner $(HD3_CORNERS) --at emf_peak=$(HD3_EMF_PEAKS) --samples 0 -j $(HD3_JOBS) --out build/distortion_hd3
+
+.PHONY: record-hd3
+record-hd3: layout
+	$(HD3_SWEEP)
+	python3 doc/records/collect_hd3.py --corners $(HD3_CORNERS) --emf-peaks $(HD3_EMF_PEAKS) --command "$(HD3_SWEEP)"
+
+# Run the transistor records that are too long for CI, and collect their tables into doc/records
+RECORDS = benches/records.toml
+RECORD_CORNERS = typical,slow,fast
+RECORD_JOBS = 3
+RECORD_COLLECT = python3 doc/records/collect_transistors.py
+RECORD_PLOT = python3 doc/plots/plot_records.py
+RECORD_NOISE = signoff sim $(RECORDS) noise_spectrum --corner $(RECORD_CORNERS) --samples 0 -j $(RECORD_JOBS) --out build/records_noise_spectrum
+RECORD_WAKE_CYCLES = signoff sim $(RECORDS) wake_cycles --corner $(RECORD_CORNERS) --samples 0 -j $(RECORD_JOBS) --out build/records_wake_cycles
+RECORD_OFFSET = signoff sim $(RECORDS) offset --corner typical --samples 40 -j $(RECORD_JOBS) --out build/records_offset
+RECORD_COMMON_MODE = signoff sim $(RECORDS) common_mode --corner $(RECORD_CORNERS) --at temp=-40,27,85 --at vdd=1.14,1.2,1.32 --samples 0 -j $(RECORD_JOBS) --out build/records_common_mode
+RECORD_POWER_DOWN = signoff sim $(RECORDS) power_down --corner $(RECORD_CORNERS) --samples 0 -j $(RECORD_JOBS) --out build/records_power_down
+
+.PHONY: records-transistors record-noise record-wake-cycles record-offset record-common-mode record-power-down
+
+records-transistors: record-noise record-wake-cycles record-offset record-common-mode record-power-down
+
+record-noise: layout
+	$(RECORD_NOISE)
+	$(RECORD_COLLECT) noise --run build/records_noise_spectrum --command "make record-noise, which runs $(RECORD_NOISE)"
+	$(RECORD_PLOT) noise
+
+record-wake-cycles: layout
+	$(RECORD_WAKE_CYCLES)
+	$(RECORD_COLLECT) wake-cycles --run build/records_wake_cycles --command "make record-wake-cycles, which runs $(RECORD_WAKE_CYCLES)"
+	$(RECORD_PLOT) wake-cycles --run build/records_wake_cycles
+
+record-offset: layout
+	$(RECORD_OFFSET)
+	$(RECORD_COLLECT) offset --samples 40 --run build/records_offset --command "make record-offset, which runs $(RECORD_OFFSET)"
+
+record-common-mode: layout
+	$(RECORD_COMMON_MODE)
+	$(RECORD_COLLECT) common-mode --temps -40 27 85 --supplies 1.14 1.2 1.32 --run build/records_common_mode --command "make record-common-mode, which runs $(RECORD_COMMON_MODE)"
+
+record-power-down: layout
+	$(RECORD_POWER_DOWN)
+	$(RECORD_COLLECT) power-down --run build/records_power_down --command "make record-power-down, which runs $(RECORD_POWER_DOWN)"
+
+# Record the model's parameters, figures, HD3 and noise at the three corners, outside CI
+RECORD_MODEL = signoff sim $(CONFIG) model --corner typical,slow,fast --samples 0 -j 3 --out build/records_model
+
+.PHONY: record-model
+record-model: layout
+	$(RECORD_MODEL)
+	python3 doc/records/model_records.py build/records_model/spec/model
+
 # Draw the core from the kit's npn13G2 PCell and Magic's device generators
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 

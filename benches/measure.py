@@ -632,6 +632,128 @@ def run_operating_point(arguments):
     progress(f"{count} analyses, none on a pseudo-transient operating point")
 
 
+def wake_cycle_figures(time, output, frequency, enable_times, emf, end_after):
+    """Amplitude error and gain over the cycle ending END_AFTER after each enable edge."""
+    period = 1.0 / frequency
+    if any(later <= earlier for earlier, later in zip(enable_times, enable_times[1:])):
+        fail("the enable times must rise")
+    if end_after < period:
+        fail("--end-after must be at least one period")
+
+    # Measure the last whole cycle
+    settled_start = time[-1] - period
+    check_window(time, settled_start, time[-1],
+                 MIN_SAMPLES_PER_PERIOD_WAKE, period, "settled cycle")
+    settled_amplitude = harmonic_amplitude(time, output, settled_start, frequency, 1)
+    if settled_amplitude <= 0:
+        fail("the settled output amplitude is zero")
+
+    # Measure the cycle after each enable
+    errors, gains = [], []
+    for index, enable_time in enumerate(enable_times):
+        end = enable_time + end_after
+        if index + 1 < len(enable_times) and end > enable_times[index + 1] + 1e-6 * period:
+            fail(f"the cycle ending {end:.6g} s runs past the next enable at "
+                 f"{enable_times[index + 1]:.6g} s")
+        if end > settled_start + 1e-6 * period:
+            fail(f"the cycle ending {end:.6g} s overlaps the last cycle of the record")
+        check_window(time, end - period, end, MIN_SAMPLES_PER_PERIOD_WAKE, period,
+                     f"wake-up cycle of enable {index + 1}")
+        amplitude = harmonic_amplitude(time, output, end - period, frequency, 1)
+        progress(f"enable {index + 1} at {enable_time:.6g} s: amplitude {amplitude:.6g} "
+                 f"at {end:.6g} s, settled {settled_amplitude:.6g}")
+        errors.append(100 * abs(amplitude - settled_amplitude) / settled_amplitude)
+        gains.append(20 * math.log10(amplitude / emf) if amplitude > 0 else -math.inf)
+    if not all(math.isfinite(gain) for gain in gains):
+        fail("the output amplitude is zero over a wake-up cycle")
+    return errors, gains, 20 * math.log10(settled_amplitude / emf)
+
+
+def run_wake_cycles(arguments):
+    if arguments.emf <= 0 or arguments.frequency <= 0:
+        fail("--emf and --frequency must be positive")
+    record = read_wrdata(arguments.file, "tran")
+    output = differential_output(record, arguments.vector,
+                                 arguments.positive, arguments.negative)
+    errors, gains, settled_gain = wake_cycle_figures(
+        record.scale, output, arguments.frequency, arguments.enable_times,
+        arguments.emf, arguments.end_after)
+    for index, (error, gain) in enumerate(zip(errors, gains), 1):
+        report(f"settle_err_pct_{index}", error)
+        report(f"gain_db_{index}", gain)
+    worst = int(np.argmax(errors))
+    report("settle_err_pct_worst", errors[worst])
+    report("worst_enable", worst + 1)
+    report("gain_db", settled_gain)
+
+
+def read_noise(name, input_name, output_name):
+    """Read the frequency and two real noise densities that wrdata wrote from a noise plot."""
+    path = resolve_data_path(name)
+    header, table = read_table(path)
+    if header[0].lower() != "frequency":
+        fail(f"{path} has '{header[0]}' as its first column, expected 'frequency' "
+             "from a noise analysis")
+    frequency = table[:, 0]
+    if np.any(np.diff(frequency) < 0):
+        fail(f"{path}: frequency goes backwards, so the file seems to hold more than one sweep")
+    if frequency[0] <= 0 or np.any(np.diff(frequency) == 0):
+        fail(f"{path}: the frequencies must be positive and rising")
+
+    # Pick the two densities
+    densities = []
+    for wanted in (input_name, output_name):
+        columns = [column for column, vector in enumerate(header)
+                   if column > 0 and vector.lower() == wanted.lower()]
+        if len(columns) != 1:
+            fail(f"{path} holds {len(columns)} columns named {wanted}, expected one; "
+                 f"it holds {', '.join(header[1:])}")
+        values = table[:, columns[0]]
+        if np.any(values <= 0):
+            fail(f"{path}: {wanted} is zero or negative at some frequency, "
+                 "which no noise density can be")
+        densities.append(values)
+    progress(f"read {len(frequency)} points of {input_name} and {output_name} from {path}")
+    return path, frequency, densities[0], densities[1]
+
+
+def frequency_label(frequency):
+    """1000 gives 1k, 250 gives 250, so that a figure name holds no point."""
+    if frequency >= 1e3 and frequency % 1e3 == 0:
+        return f"{int(frequency // 1e3)}k"
+    if frequency == int(frequency):
+        return str(int(frequency))
+    fail(f"{frequency:g} Hz makes no figure name; give a whole number of Hz")
+
+
+def density_at(frequency, density, at):
+    """A noise density interpolated in log frequency and log density."""
+    if not frequency[0] <= at <= frequency[-1]:
+        fail(f"{at:.6g} Hz lies outside the data, which spans "
+             f"{frequency[0]:.6g} Hz to {frequency[-1]:.6g} Hz")
+    return float(10 ** np.interp(np.log10(at), np.log10(frequency), np.log10(density)))
+
+
+def run_noise_spectrum(arguments):
+    if not arguments.at:
+        fail("--at needs at least one frequency")
+    path, frequency, input_density, output_density = read_noise(
+        arguments.file, arguments.input, arguments.output)
+    names = [f"en_{frequency_label(at)}_nv" for at in arguments.at]
+    values = [1e9 * density_at(frequency, input_density, at) for at in arguments.at]
+
+    # Write the spectrum in nV/rtHz
+    if arguments.csv:
+        target = resolve_data_path(arguments.csv)
+        with open(target, "w") as table:
+            table.write("frequency_hz,input_nv_rthz,output_nv_rthz\n")
+            for row in zip(frequency, input_density, output_density):
+                table.write(f"{row[0]:.6g},{1e9 * row[1]:.6g},{1e9 * row[2]:.6g}\n")
+        progress(f"wrote {len(frequency)} points to {target}")
+    for name, value in zip(names, values):
+        report(name, value)
+
+
 def add_output_options(parser):
     parser.add_argument("--vector", help="name of the one vector to use")
     parser.add_argument("--positive", default="outp",
@@ -855,6 +977,66 @@ needed, the operating point falls back to the pseudo-transient, which fails.
 """)
     operating_point.add_argument("file")
     operating_point.set_defaults(run=run_operating_point)
+
+    wake_cycles = commands.add_parser(
+        "wake-cycles", formatter_class=formatter,
+        help="settling error and gain after each of several enable edges",
+        description="""\
+You give a transient of the differential output over several enable edges,
+written for instance with
+  wrdata wake_cycles.txt v(outp)-v(outn)
+For the K-th edge at T_K, the output amplitude A_K is projected over the
+period that ends at T_K + END_AFTER, and A(settled) over the last whole cycle
+of the record, as the wake subcommand does. The script prints
+
+  settle_err_pct_K       100 |A_K - A(settled)| / A(settled)
+  gain_db_K              20 log10(A_K / EMF)
+  settle_err_pct_worst   the largest settle_err_pct_K
+  worst_enable           the K that gives it
+  gain_db                20 log10(A(settled) / EMF)
+
+Each measured cycle must end before the next edge and before the last cycle
+of the record. The deck's maximum step must give at least 20 samples a period.
+
+""" + OUTPUT_SELECTION)
+    wake_cycles.add_argument("file")
+    wake_cycles.add_argument("--frequency", type=float, required=True, help="tone in Hz")
+    wake_cycles.add_argument("--enable-times", type=float, nargs="+", required=True,
+                             help="times T_K of the enable edges in s, rising")
+    wake_cycles.add_argument("--emf", type=float, required=True,
+                             help="peak amplitude of the loop EMF in V")
+    wake_cycles.add_argument("--end-after", type=float, default=1e-3,
+                             help="end of each measured cycle after its edge in s (default 1e-3)")
+    add_output_options(wake_cycles)
+    wake_cycles.set_defaults(run=run_wake_cycles)
+
+    noise_spectrum = commands.add_parser(
+        "noise-spectrum", formatter_class=formatter,
+        help="input noise density at given frequencies, and the spectrum as CSV",
+        description="""\
+You give the input-referred and output noise densities of a noise sweep, in
+V/rtHz, written from the noise1 plot for instance with
+  setplot noise1
+  wrdata noise_spectrum.txt inoise_spectrum onoise_spectrum
+The script prints, for each frequency F given with --at,
+
+  en_<F>_nv   the input-referred density at F in nV/rtHz
+
+interpolated in log frequency and log density, where <F> is 1k for 1000 Hz
+and 250 for 250 Hz. With --csv FILE it also writes the spectrum, with the
+columns frequency_hz, input_nv_rthz and output_nv_rthz. A relative FILE is
+taken inside SIGNOFF_DIR as the input is. The script fails on a density that
+is zero or negative and on a frequency outside the sweep.
+""")
+    noise_spectrum.add_argument("file")
+    noise_spectrum.add_argument("--at", type=float, nargs="+", required=True,
+                                help="frequencies in Hz")
+    noise_spectrum.add_argument("--input", default="inoise_spectrum",
+                                help="name of the input-referred density (default inoise_spectrum)")
+    noise_spectrum.add_argument("--output", default="onoise_spectrum",
+                                help="name of the output density (default onoise_spectrum)")
+    noise_spectrum.add_argument("--csv", help="file to write the spectrum into")
+    noise_spectrum.set_defaults(run=run_noise_spectrum)
 
     return parser
 

@@ -287,8 +287,21 @@ def ota_hd3(p, output_peak):
 
 
 def hd3_dbc(p, output_peak):
-    """HD3 at a peak differential output, the two stages' terms added in phase."""
-    return 20 * math.log10(pair_hd3(p, output_peak) + ota_hd3(p, output_peak))
+    """HD3 at a peak differential output, the two stages' terms added with their phase.
+
+    The model takes the pair's term and the second stage's term in antiphase before the loop, and turns
+    the stage's term by the phase of 1 / (1 + T) at the third harmonic, by which the loop suppresses it.
+    """
+    loop_gain = ota_gain(p, 3 * REFERENCE_FREQUENCY) * feedback_factor(p)
+    turn = np.exp(1j * (np.pi - np.angle(1 + loop_gain)))
+    return 20 * math.log10(abs(pair_hd3(p, output_peak) + ota_hd3(p, output_peak) * turn))
+
+
+def hd3_angle_deg(p):
+    """Angle between the pair's and the second stage's third harmonics at the output."""
+    loop_gain = ota_gain(p, 3 * REFERENCE_FREQUENCY) * feedback_factor(p)
+    angle = math.degrees(np.pi - np.angle(1 + loop_gain)) % 360
+    return 360 - angle if angle > 180 else angle
 
 
 # Wake-up
@@ -330,6 +343,7 @@ def figures(p):
         "model_collector_pole_mhz": 1e-6 * p["collector_pole_hz"],
         "model_noise_10k_nv": 1e9 * noise_density(p, frequency),
         "model_hd3_100mv_dbc": hd3_dbc(p, 0.1),
+        "model_hd3_angle_deg": hd3_angle_deg(p),
         "model_core_loop_settling_us": 1e6 * settling_time(p["core_loop_crossover_hz"]),
         "model_wake_us": 1e6 * wake_time(p),
     }

@@ -527,6 +527,8 @@ SUBCOMMANDS = {
     "band": ["--low", 300, "--high", 50e3, "--reference", 10e3],
     "settle": ["--fraction", 0.01],
     "startup": STARTUP_OPTIONS + ["--temperature", 27],
+    "wake-cycles": ["--frequency", 10e3, "--emf", 1e-3, "--enable-times", 0.0, 1e-3],
+    "noise-spectrum": ["--at", 1e3],
 }
 
 BROKEN_FILES = {
@@ -556,7 +558,7 @@ def test_missing_file_fails(tmp_path, subcommand):
 @pytest.mark.parametrize("kind", BROKEN_FILES)
 def test_broken_file_fails(tmp_path, subcommand, kind):
     text, phrase = BROKEN_FILES[kind]
-    if subcommand in ("loopgain", "band") and kind == "two sweeps":
+    if subcommand in ("loopgain", "band", "noise-spectrum") and kind == "two sweeps":
         text = TWO_AC_SWEEPS
     (tmp_path / "broken.txt").write_text(text)
     assert_fails(run_measure(tmp_path, subcommand, "broken.txt", *SUBCOMMANDS[subcommand]),
@@ -912,3 +914,192 @@ def test_operating_point_names_a_few_missing_nets_and_counts_the_rest(tmp_path):
     assert result.returncode == 1
     assert "xdut.xcore.net0, xdut.xcore.net1, xdut.xcore.net2, xdut.xcore.net3, xdut.xcore.net4 and 2 more," \
         in result.stderr
+
+
+def wake_cycles_signal(time, enable_times, sleep_starts, amplitude, taus, frequency, phase):
+    """A wake-up envelope that starts again from zero at each enable and is zero while asleep."""
+    output = np.zeros_like(time)
+    ends = list(sleep_starts) + [np.inf]
+    for enable_time, end, tau in zip(enable_times, ends, taus):
+        awake = (time >= enable_time) & (time < end)
+        output[awake] = wake_signal(time[awake], enable_time, amplitude, tau, frequency, phase)
+    return output
+
+
+WAKE_CYCLES_ENABLES = [0.2e-3, 1.25e-3, 2.3e-3]
+WAKE_CYCLES_SLEEPS = [1.22e-3, 2.27e-3]
+WAKE_CYCLES_END = 3.9e-3
+
+
+def wake_cycles_options(enable_times=WAKE_CYCLES_ENABLES):
+    return ["--frequency", 10e3, "--emf", 1e-3, "--end-after", 1e-3,
+            "--enable-times", *enable_times]
+
+
+@pytest.mark.parametrize("taus, worst", [((100e-6, 200e-6, 150e-6), 2),
+                                         ((250e-6, 100e-6, 120e-6), 1),
+                                         ((100e-6, 120e-6, 250e-6), 3)])
+def test_wake_cycles_known_errors_and_worst(tmp_path, taus, worst):
+    frequency, gain, emf = 10e3, 100.0, 1e-3
+    time = uneven_time(0.0, WAKE_CYCLES_END, 0.1e-6, 0.5e-6)
+    output = wake_cycles_signal(time, WAKE_CYCLES_ENABLES, WAKE_CYCLES_SLEEPS,
+                                gain * emf, taus, frequency, 0.7)
+    write_wrdata(tmp_path / "cycles.txt", "time", time, {"output": output})
+
+    # Project the exact signal of each enable
+    settled = projected_wake_amplitude(gain * emf, taus[-1], frequency, 0.7,
+                                       WAKE_CYCLES_END - WAKE_CYCLES_ENABLES[-1])
+    early = [projected_wake_amplitude(gain * emf, tau, frequency, 0.7, 1e-3) for tau in taus]
+    expected = [100 * abs(amplitude - settled) / settled for amplitude in early]
+    print("expected settle_err_pct", expected)
+
+    figures = figures_of(run_measure(tmp_path, "wake-cycles", "cycles.txt",
+                                     *wake_cycles_options()))
+    for index in range(3):
+        assert figures[f"settle_err_pct_{index + 1}"] == pytest.approx(expected[index],
+                                                                      rel=0.01, abs=1e-3)
+        assert figures[f"gain_db_{index + 1}"] == pytest.approx(
+            20 * math.log10(early[index] / emf), abs=0.001)
+    assert figures["worst_enable"] == worst
+    assert figures["settle_err_pct_worst"] == pytest.approx(max(expected), rel=0.01)
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(settled / emf), abs=0.001)
+
+
+def test_wake_cycles_gain_of_a_half_amplitude_cycle(tmp_path):
+    time = uneven_time(0.0, WAKE_CYCLES_END, 0.1e-6, 0.5e-6)
+    output = wake_cycles_signal(time, WAKE_CYCLES_ENABLES, WAKE_CYCLES_SLEEPS,
+                                0.1, (10e-6, 10e-6, 10e-6), 10e3, 0.0)
+    second = (time >= WAKE_CYCLES_ENABLES[1]) & (time < WAKE_CYCLES_SLEEPS[1])
+    output[second] /= 2
+    write_wrdata(tmp_path / "cycles.txt", "time", time, {"output": output})
+    figures = figures_of(run_measure(tmp_path, "wake-cycles", "cycles.txt",
+                                     *wake_cycles_options()))
+    assert figures["settle_err_pct_2"] == pytest.approx(50.0, abs=0.01)
+    assert figures["gain_db_2"] == pytest.approx(40.0 - 20 * math.log10(2), abs=0.001)
+    assert figures["settle_err_pct_1"] < 1e-3
+    assert figures["worst_enable"] == 2
+
+
+@pytest.mark.parametrize("enable_times, phrase", [
+    ([0.2e-3, 1.0e-3, 2.3e-3], "runs past the next enable"),
+    ([0.2e-3, 2.3e-3, 1.25e-3], "must rise"),
+    ([0.2e-3, 1.25e-3, 2.9e-3], "overlaps the last cycle"),
+    ([0.2e-3, 1.25e-3, 3.5e-3], "overlaps the last cycle"),
+])
+def test_wake_cycles_fails_on_misplaced_windows(tmp_path, enable_times, phrase):
+    time = uneven_time(0.0, WAKE_CYCLES_END, 0.1e-6, 0.5e-6)
+    output = wake_cycles_signal(time, WAKE_CYCLES_ENABLES, WAKE_CYCLES_SLEEPS,
+                                0.1, (50e-6, 50e-6, 50e-6), 10e3, 0.0)
+    write_wrdata(tmp_path / "cycles.txt", "time", time, {"output": output})
+    assert_fails(run_measure(tmp_path, "wake-cycles", "cycles.txt",
+                             *wake_cycles_options(enable_times)), phrase)
+
+
+def test_wake_cycles_fails_on_a_dead_output(tmp_path):
+    time = uneven_time(0.0, WAKE_CYCLES_END, 0.1e-6, 0.5e-6)
+    write_wrdata(tmp_path / "cycles.txt", "time", time, {"output": np.zeros_like(time)})
+    assert_fails(run_measure(tmp_path, "wake-cycles", "cycles.txt", *wake_cycles_options()),
+                 "zero")
+
+
+def noise_densities(frequency):
+    """3 nV/rtHz at 1 kHz falling as 1/sqrt(f), and 100 times that at the output."""
+    input_density = 3e-9 * np.sqrt(1e3 / frequency)
+    return input_density, 100 * input_density
+
+
+def write_noise(path, frequency, vectors):
+    write_wrdata(path, "frequency", frequency, vectors)
+
+
+@pytest.mark.parametrize("output_first", [False, True])
+def test_noise_spectrum_known_densities(tmp_path, output_first):
+    frequency = np.logspace(2, 5, 31)
+    input_density, output_density = noise_densities(frequency)
+    vectors = {"inoise_spectrum": input_density, "onoise_spectrum": output_density}
+    if output_first:
+        vectors = dict(reversed(list(vectors.items())))
+    write_noise(tmp_path / "noise.txt", frequency, vectors)
+
+    figures = figures_of(run_measure(tmp_path, "noise-spectrum", "noise.txt",
+                                     "--at", 1e3, 2e3, 10e3, 100e3, 250,
+                                     "--csv", "spectrum.csv"))
+    assert figures["en_1k_nv"] == pytest.approx(3.0, rel=1e-4)
+    assert figures["en_2k_nv"] == pytest.approx(3.0 / math.sqrt(2), rel=1e-4)
+    assert figures["en_10k_nv"] == pytest.approx(3.0 / math.sqrt(10), rel=1e-4)
+    assert figures["en_100k_nv"] == pytest.approx(0.3, rel=1e-4)
+    assert figures["en_250_nv"] == pytest.approx(6.0, rel=1e-4)
+
+    # Read the spectrum back
+    lines = (tmp_path / "spectrum.csv").read_text().splitlines()
+    print("\n".join(lines[:3]))
+    assert lines[0] == "frequency_hz,input_nv_rthz,output_nv_rthz"
+    assert len(lines) == 32
+    first = [float(value) for value in lines[1].split(",")]
+    assert first == pytest.approx([100.0, 3.0 * math.sqrt(10), 300.0 * math.sqrt(10)], rel=1e-5)
+
+
+def test_noise_spectrum_fails_outside_the_sweep(tmp_path):
+    frequency = np.logspace(2, 5, 31)
+    input_density, output_density = noise_densities(frequency)
+    write_noise(tmp_path / "noise.txt", frequency,
+                {"inoise_spectrum": input_density, "onoise_spectrum": output_density})
+    assert_fails(run_measure(tmp_path, "noise-spectrum", "noise.txt", "--at", 50),
+                 "outside the data")
+    assert_fails(run_measure(tmp_path, "noise-spectrum", "noise.txt", "--at", 1500.5),
+                 "whole number")
+
+
+@pytest.mark.parametrize("case, phrase", [
+    ("negative", "zero or negative"),
+    ("no output", "0 columns named onoise_spectrum"),
+    ("twice", "2 columns named inoise_spectrum"),
+    ("transient", "expected 'frequency'"),
+])
+def test_noise_spectrum_fails_on_bad_input(tmp_path, case, phrase):
+    frequency = np.logspace(2, 5, 31)
+    input_density, output_density = noise_densities(frequency)
+    if case == "negative":
+        input_density[5] = -input_density[5]
+    columns = {"inoise_spectrum": input_density, "onoise_spectrum": output_density}
+    if case == "no output":
+        del columns["onoise_spectrum"]
+    lines = [" frequency " + " ".join(columns)]
+    if case == "twice":
+        lines = [" frequency inoise_spectrum inoise_spectrum"]
+    if case == "transient":
+        lines = [" time inoise_spectrum onoise_spectrum"]
+    for index, value in enumerate(frequency):
+        lines.append(" " + " ".join(f"{number:.10e}" for number in
+                                    [value, *(column[index] for column in columns.values())]))
+    (tmp_path / "noise.txt").write_text("\n".join(lines) + "\n")
+    assert_fails(run_measure(tmp_path, "noise-spectrum", "noise.txt", "--at", 1e3), phrase)
+
+
+NOISE_DECK = """resistive divider noise
+* two 1 kohm resistors halve the input, so the output is the noise of 500 ohm
+v1 in 0 dc 0 ac 1
+r1 in out 1k
+r2 out 0 1k
+.options temp=27
+.control
+set num_threads=1
+noise v(out) v1 dec 10 100 100k
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise.txt inoise_spectrum onoise_spectrum
+.endc
+.end
+"""
+
+
+def test_ngspice_noise_spectrum(tmp_path):
+    run_ngspice(tmp_path, NOISE_DECK)
+    output_nv = 1e9 * math.sqrt(4 * 1.380649e-23 * 300.15 * 500)
+    figures = figures_of(run_measure(tmp_path, "noise-spectrum", "noise.txt",
+                                     "--at", 1e3, 10e3, "--csv", "spectrum.csv"))
+    assert figures["en_1k_nv"] == pytest.approx(2 * output_nv, rel=0.002)
+    assert figures["en_10k_nv"] == pytest.approx(2 * output_nv, rel=0.002)
+    rows = (tmp_path / "spectrum.csv").read_text().splitlines()[1:]
+    assert float(rows[0].split(",")[2]) == pytest.approx(output_nv, rel=0.002)

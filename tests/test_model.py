@@ -130,6 +130,15 @@ def test_pair_hd3_known_answer():
     assert wakeamp.hd3_dbc(p, output) == pytest.approx(expected, abs=0.01)
 
 
+def test_hd3_terms_add_at_the_loop_angle():
+    # Known answer: a loop gain far above 1 at -90 degrees puts equal terms at 90 degrees, 3.01 dB above each
+    p = with_values(ota_dc_gain=1e12, ota_first_pole_hz=1.0, ota_second_pole_hz=1e15)
+    assert wakeamp.hd3_angle_deg(p) == pytest.approx(90.0, abs=0.01)
+    pair = 20 * math.log10(wakeamp.pair_hd3(p, 0.1))
+    p["ota_hd3_dbc"] = pair
+    assert wakeamp.hd3_dbc(p, 0.1) == pytest.approx(pair + 3.0103, abs=0.01)
+
+
 def test_ota_hd3_rises_12_db_for_twice_the_amplitude():
     p = with_values(ota_hd3_dbc=-80.0, ota_hd3_output_v=0.1, beta=1e15)
     low = wakeamp.ota_hd3(p, 0.1)
