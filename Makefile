@@ -101,6 +101,7 @@ RECORD_MODEL = signoff sim $(CONFIG) model --corner typical,slow,fast --samples 
 record-model: layout
 	$(RECORD_MODEL)
 	python3 doc/records/model_records.py build/records_model/spec/model
+	python3 doc/plots/plot_hd3.py
 
 # Draw the core from the kit's npn13G2 PCell and Magic's device generators
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

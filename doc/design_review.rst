@@ -35,7 +35,9 @@ named as in the sign-off configuration.
        gain was checked by simulation. It landed at 40.07 dB in the ac bench
        (schematic), so R2 kept its planned 6.8 kohm.
      - ac bench, rows gain_typ, gain_min, gain_max and the goal gain_spread_db.
-       The model row is still pending.
+       The model bench carries both terms (base currents with the emission
+       coefficient, and a fitted re) and its row holds the model within 0.11
+       dB of the transistors at every corner.
    * - Collectors 0.2 V above an output common mode of vdd/2 push DC current
        through R1 and R2 into the OTA outputs and move the RHP zero of the
        output stage onto crossover.

@@ -188,3 +188,57 @@ as errors of the run, not as a row going from pass to fail, so neither counted
 as caught. The script now prints the end of the ramp's window (520 us, after
 the 500 us limit) as a lower bound and says why on standard error, so the row
 fails with a figure.
+
+Model gain 0.17 dB low without the emission coefficient
+--------------------------------------------------------
+
+The first model took each VBE as VT ln(Ic / Is). Its replica current came out
+80.2 uA against 81.9 uA in the core's block simulation, and its gain 39.834 dB
+against 40.000 dB in the ac bench (typical, extracted core, model bench run by
+hand). The fitted re of 0.83 ohm, far above the kit's 0.02 ohm, showed that the
+transconductance was low by the same factor. The kit's npn13G2 card sets the
+emission coefficient nf to 1.018, so every delta-VBE and every gm carries it.
+With n VT in both, the replica current is 81.6 uA and the gain error 0.015 dB.
+
+Fitted re negative at the slow corner
+-------------------------------------
+
+With the emission coefficient in place, the pair's transconductance at -40 C
+came out above Ic / n VT, so the fitted re was -0.11 ohm and the model refused
+its parameter file, which then required every resistance to be positive. re
+is a fit that lumps every departure from the ideal gm, so the model now allows
+either sign but refuses a value that would change gm by more than a factor of
+two.
+
+The collector voltage hid the pair's HD3
+----------------------------------------
+
+The first HD3 sweep took the differential collector voltage as the pair's own
+HD3. It read -86.9 dBc at 100 mV at the typical corner, within 1 dB of the
+output, so the pair looked dominant. The summing nodes carry the output's
+third harmonic times the feedback factor, and R1 feeds it back into the
+collectors. The sweep now rebuilds RL times the pair's current as twice the
+collector voltage plus the summing nodes' difference, which holds because R1
+equals RL. It reads -99.0 dBc, and the output less this term matches the OTA
+stage driven alone within 0.02 dB at every corner (``make record-hd3`` and a
+scratch deck of the stage, extracted core).
+
+The output clips at 300 mV peak at the slow corner
+--------------------------------------------------
+
+Each output drive is class A, with 21.7 uA at the slow corner, and the
+feedback network draws 25.6 uA peak at 300 mV differential. The drive device
+cuts off, the output reaches 288.5 mV, and HD3 is -29 dBc (``make
+record-hd3``, extracted core). Nothing has been changed, because the
+specification's rows stop at 100 mV, where 5 dB of margin remain. More
+output-stage current would extend the range, and the datasheet states the
+limit.
+
+Wake-cycles record with no settled cycle of its own
+---------------------------------------------------
+
+The first wake-cycles deck ended at 3.05 ms. Its last whole 10 kHz cycle
+(2.95 to 3.05 ms) therefore overlapped the cycle that ends 1 ms after the third
+enable (3.031 ms), and ``measure.py wake-cycles`` refused the record at every
+corner. The deck now runs to 3.15 ms, so the settled cycle is a later one.
+

@@ -30,32 +30,36 @@ extracted layout.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone, which runs
-`signoff run` on `signoff/wakeamp.toml` and `signoff/wa_core.toml`. wa_core is
-simulated from its extracted layout (capacitance only) in every row, while
-wa_ota and wa_bias are simulated from their schematics, because only the core
-is drawn. The sign-off labels such mixed rows "met on the schematic". The worst
-value over the typical, slow and fast corners is given.
+Every transistor figure below comes from one run of `.ci/run` on a clean
+clone, which runs `signoff run` on `signoff/wakeamp.toml` and
+`signoff/wa_core.toml`. wa_core is simulated from its extracted layout
+(capacitance only) in every row, while wa_ota and wa_bias are simulated from
+their schematics, because only the core is drawn. The sign-off labels such
+mixed rows "met on the schematic". The worst value over the typical, slow and
+fast corners is given. The model column gives the Python model's worst figure
+from the model bench of the same run, where the model has one. The datasheet,
+`doc/datasheet.rst`, gives the minimum, typical and maximum of each figure and
+the main curves.
 
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| Gain at 10 kHz, typical | 39.5 to 40.5 dB | 40.00 dB | typical |
-| Gain at 10 kHz, every corner | 38.5 to 41.5 dB | 40.00 to 40.13 dB | slow, fast |
-| Gain over 20 mismatch samples | 39.5 to 40.5 dB | 39.79 to 40.49 dB | typical |
-| Spread of gain from typical | 1 dB or less | 0.13 dB | |
-| Response from 300 Hz to 50 kHz | 3 dB or less | 0.22 dB | slow |
-| Input noise at 10 kHz | 1.5 nV/rtHz or less | 1.08 nV/rtHz | fast |
-| Power when enabled | 3.2 mW or less | 2.41 mW | typical |
-| Power-down current | 2 uA or less | 0.26 uA | fast |
-| Wake-up error 1 ms after EN | 1% or less | 3.5e-6 % | slow |
-| Start-up from a supply ramp | 500 us or less | 16.6 us | slow |
-| Transient gain, 1 mV EMF | 39.5 to 40.5 dB (typical) | 40.01 dB | typical |
-| Phase margin, OTA loop | 55 deg or more | 78.8 deg | fast |
-| Phase margin, CMFB loop | 55 deg or more | 69.7 deg | slow |
-| Phase margin, auto-bias loop | 55 deg or more | 62.6 deg | fast |
-| Phase margin, auto-bias loop of wa_core alone | 55 deg or more | 63.0 deg | fast |
-| HD3 at 100 mV peak output (stretch) | -70 dBc or better | -75.1 dBc | slow |
-| Model against transistors | 0.5 dB or less | not built | |
+| Row | Limit | Worst, transistors | Worst, model | Where |
+|---|---|---|---|---|
+| Gain at 10 kHz, typical | 39.5 to 40.5 dB | 40.00 dB | 39.99 dB | typical |
+| Gain at 10 kHz, every corner | 38.5 to 41.5 dB | 40.00 to 40.13 dB | 39.99 to 40.08 dB | slow, fast |
+| Gain over 20 mismatch samples | 39.5 to 40.5 dB | 39.79 to 40.49 dB | | typical |
+| Spread of gain from typical | 1 dB or less | 0.13 dB | 0.10 dB | |
+| Response from 300 Hz to 50 kHz | 3 dB or less | 0.22 dB | | slow |
+| Input noise at 10 kHz | 1.5 nV/rtHz or less | 1.08 nV/rtHz | 1.09 nV/rtHz | fast |
+| Power when enabled | 3.2 mW or less | 2.41 mW | | typical |
+| Power-down current | 2 uA or less | 0.26 uA | | fast |
+| Wake-up error 1 ms after EN | 1% or less | 3.5e-6 % | within 1% after 5.6 us | slow |
+| Start-up from a supply ramp | 500 us or less | 16.6 us | | slow |
+| Transient gain, 1 mV EMF | 39.5 to 40.5 dB (typical) | 40.01 dB | | typical |
+| Phase margin, OTA loop | 55 deg or more | 78.8 deg | | fast |
+| Phase margin, CMFB loop | 55 deg or more | 69.7 deg | | slow |
+| Phase margin, auto-bias loop | 55 deg or more | 62.6 deg | | fast |
+| Phase margin, auto-bias loop of wa_core alone | 55 deg or more | 63.0 deg | | fast |
+| HD3 at 100 mV peak output (stretch) | -70 dBc or better | -75.1 dBc | -75.0 dBc | slow |
+| Model against transistors, gain at 10 kHz | 0.5 dB or less | 0.11 dB | | fast |
 
 Note that the 20 mismatch samples meet their row by only 0.008 dB at sample 18.
 The spread is set by QA's area mismatch, and `doc/design.rst` explains why it
@@ -63,8 +67,19 @@ could not be cut within the kit's limit on npn13G2 emitters.
 
 `doc/plots/gain.png` shows the gain against frequency at the three corners and
 `doc/plots/wake.png` the start of the wake transient, both from the same run.
-The output offset of the 20 mismatch samples spans -45 mV to +82 mV
-(sigma 40 mV), printed by the ac bench as `offset_mv`. It gates nothing.
+The output offset of 40 mismatch samples has a sigma of 38.4 mV, from the
+record `make record-offset`. It gates nothing.
+
+The planted faults are all caught in the same run. In the macro,
+`output_parked_low` fails power_down, `start_sense_sink_swapped` and
+`start_injector_gate_on_enable` fail startup, and `emitter_resistor_short`
+(RE drawn 18 um short) fails gain_typ while it moves the model's gain with the
+transistors'. In the core, `pair_collector_on_wrong_rail` fails LVS.
+
+The macro has no clocked logic. EN only passes through two inverters in
+wa_bias, so the specification's logic checks (a reset test in Icarus, the
+OpenROAD flow and a planted logic fault) have nothing to judge, and none is
+built.
 
 ## Layout of the core
 
@@ -95,13 +110,16 @@ everything that failed is listed in `signoff/pending`, which CI prints.
 
 | Command | What it does |
 |---|---|
-| `make test` | extracts the drawn core, then runs the tests of the project's own measurement code and of the operating-point seeds |
-| `make signoff` | draws the core and runs `signoff run` on `signoff/wakeamp.toml` (every bench at every corner, the mismatch run and three planted circuit faults) and on `signoff/wa_core.toml` (DRC, LVS, extraction, the core's own loop and the layout fault) |
+| `make test` | extracts the drawn core, then runs the tests of the model, of the project's own measurement and record code, and of the operating-point seeds |
+| `make signoff` | draws the core and runs `signoff run` on `signoff/wakeamp.toml` (every bench and the model at every corner, the mismatch run and four planted circuit faults) and on `signoff/wa_core.toml` (DRC, LVS, extraction, the core's own loop and the layout fault) |
 | `make layout` | draws the core into `build/gds/wa_core.gds` |
 | `make layout-plot` | draws `doc/plots/layout.png` from the built GDS |
 | `make extract` | extracts the drawn core into `build/extracted`, which the seed files name |
 | `make sim BENCH=wake CORNER=typical` | runs one bench at one corner while you design |
 | `make crossings` | runs each block's shortest bench and the row benches at seven crossings of process, passives and temperature at 1.14 V, outside CI |
+| `make record-model` | runs the model bench at the three corners and writes the model's tables and `doc/plots/hd3.png`, outside CI |
+| `make records-transistors` | runs the transistor records (noise spectrum, wake over EN cycles, offset over 40 samples, common mode, power-down outputs), outside CI |
+| `make record-hd3` | runs HD3 against output amplitude on transistors at the three corners, outside CI |
 
 When you change a cell or the layout, run `make extract` and
 `python3 benches/make_guess.py`, because the seed files name every net and
@@ -113,18 +131,22 @@ stale seed.
 | Folder | Contents |
 |---|---|
 | cells/ | wa_core, wa_ota, wa_bias and the top level wakeamp, hand-written SPICE |
+| model/ | the Python model and the script that fits its parameters from block simulations |
 | layout/ | the Magic script of wa_core and its two small KLayout helpers |
-| benches/ | the ngspice decks, their fixture, the operating-point seeds, the crossing corners and `measure.py` |
+| benches/ | the ngspice decks, their fixture, the operating-point seeds, the configurations of the crossings and the records, and `measure.py` |
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
-| tests/ | tests of `measure.py` and of the seeds, their cases, and the planted faults in tests/faults/ |
-| doc/ | design notes, the design review findings, the design failures and the plots |
+| tests/ | tests of the model, of `measure.py`, of the record scripts and of the seeds, their cases, and the planted faults in tests/faults/ |
+| doc/ | the datasheet, design notes, the design review findings, the design failures, the plots and the records |
 
-`doc/design.rst` explains where the circuit departs from its plan,
+`doc/datasheet.rst` is written for the chip team that integrates the macro.
+`doc/design.rst` explains where the circuit departs from its plan, describes
+the model and the records,
 `doc/design_review.rst` keeps the review's failing cases and the runs that
 cover them, and `doc/failures.rst` records each failure met while designing.
 
-## Not done yet
+## Open items
 
-The Python model and the fault that must move a figure of the model are not
-built. They stand in `signoff/pending`, so the verdict of the macro is
-`SIGNOFF OPEN`. The core's own configuration ends `SIGNOFF PASS`.
+`signoff/pending` is empty, and both configurations end `SIGNOFF PASS`. The
+core's layout holds no npn13G2 dummies, the antenna rules are not checked, and
+wa_ota and wa_bias are not drawn. `doc/design.rst` lists the known weaknesses
+that gate no row.
