@@ -754,6 +754,15 @@ def run_noise_spectrum(arguments):
         report(name, value)
 
 
+def add_tone_options(parser, end_help):
+    parser.add_argument("file")
+    parser.add_argument("--frequency", type=float, required=True, help="tone in Hz")
+    parser.add_argument("--emf", type=float, required=True,
+                        help="peak amplitude of the loop EMF in V")
+    parser.add_argument("--end-after", type=float, default=1e-3, help=end_help)
+    add_output_options(parser)
+
+
 def add_output_options(parser):
     parser.add_argument("--vector", help="name of the one vector to use")
     parser.add_argument("--positive", default="outp",
@@ -785,15 +794,9 @@ A(settled) over the last whole cycle of the record. The deck's maximum step
 must give at least 20 samples a period.
 
 """ + OUTPUT_SELECTION)
-    wake.add_argument("file")
-    wake.add_argument("--frequency", type=float, required=True, help="tone in Hz")
     wake.add_argument("--enable-time", type=float, required=True,
                       help="time T_EN of the enable edge in s")
-    wake.add_argument("--emf", type=float, required=True,
-                      help="peak amplitude of the loop EMF in V")
-    wake.add_argument("--end-after", type=float, default=1e-3,
-                      help="end of the measured cycle after T_EN in s (default 1e-3)")
-    add_output_options(wake)
+    add_tone_options(wake, "end of the measured cycle after T_EN in s (default 1e-3)")
     wake.set_defaults(run=run_wake)
 
     hd3 = commands.add_parser(
@@ -999,15 +1002,9 @@ Each measured cycle must end before the next edge and before the last cycle
 of the record. The deck's maximum step must give at least 20 samples a period.
 
 """ + OUTPUT_SELECTION)
-    wake_cycles.add_argument("file")
-    wake_cycles.add_argument("--frequency", type=float, required=True, help="tone in Hz")
     wake_cycles.add_argument("--enable-times", type=float, nargs="+", required=True,
                              help="times T_K of the enable edges in s, rising")
-    wake_cycles.add_argument("--emf", type=float, required=True,
-                             help="peak amplitude of the loop EMF in V")
-    wake_cycles.add_argument("--end-after", type=float, default=1e-3,
-                             help="end of each measured cycle after its edge in s (default 1e-3)")
-    add_output_options(wake_cycles)
+    add_tone_options(wake_cycles, "end of each measured cycle after its edge in s (default 1e-3)")
     wake_cycles.set_defaults(run=run_wake_cycles)
 
     noise_spectrum = commands.add_parser(
