@@ -117,82 +117,82 @@ column, also on the extracted core, and outside CI.
      - 39.997 dB
      - 40.000 dB
      - 40.126 dB
-     - ac bench, .ci/run
+     - ac bench, .ci/run, extracted core
    * - Gain over 20 mismatch samples (typical corner)
      - 39.79 dB
      -
      - 40.49 dB
-     - ac bench, .ci/run
+     - ac bench, .ci/run, extracted core
    * - Gain at 10 kHz, model
      - 39.99 dB
      - 39.99 dB
      - 40.08 dB
-     - model bench, .ci/run
+     - model bench, .ci/run, model
    * - Gain departure from 300 Hz to 50 kHz
      - 0.15 dB
      - 0.17 dB
      - 0.22 dB
-     - ac bench, .ci/run
+     - ac bench, .ci/run, extracted core
    * - Input noise at 10 kHz, loop included
      - 0.86 nV/rtHz
      - 1.00 nV/rtHz
      - 1.08 nV/rtHz
-     - make record-noise
+     - make record-noise, extracted core
    * - Input noise at 1 kHz
      - 1.08 nV/rtHz
      - 1.25 nV/rtHz
      - 1.35 nV/rtHz
-     - make record-noise
+     - make record-noise, extracted core
    * - Supply power, enabled
      -
      - 2.41 mW
      -
-     - supply bench, .ci/run (typical corner only)
+     - supply bench, .ci/run (typical corner only), extracted core
    * - Supply current, EN low
      - 0.001 uA
      - 0.011 uA
      - 0.263 uA
-     - make record-power-down
+     - make record-power-down, extracted core
    * - Gain error 1 ms after EN, 1 mV EMF
      -
      -
      - 3.5e-6 %
-     - wake bench, .ci/run
+     - wake bench, .ci/run, extracted core
    * - Start-up from a supply ramp
      - 14.7 us
      - 16.1 us
      - 16.6 us
-     - startup bench, .ci/run
+     - startup bench, .ci/run, extracted core
    * - HD3 at 100 mV peak output
      - -97.0 dBc
      - -87.7 dBc
      - -75.1 dBc
-     - make record-hd3
+     - make record-hd3, extracted core
    * - Output common mode, corners, -40 to 85 C and 1.14 to 1.32 V
      - 0.646 V
      - 0.806 V
      - 1.018 V
-     - make record-common-mode
+     - make record-common-mode, extracted core
    * - Output offset, 40 mismatch samples (typical corner)
      - -92.7 mV
      - sigma 38.4 mV
      - 82.2 mV
-     - make record-offset
+     - make record-offset, extracted core
    * - Phase margin, OTA loop
      - 78.8 deg
      - 83.6 deg
      - 87.4 deg
-     - stab_ota bench, .ci/run
+     - stab_ota bench, .ci/run, extracted core
    * - Phase margin, common-mode loop
      - 69.7 deg
      - 71.1 deg
      - 74.1 deg
-     - stab_cmfb bench, .ci/run
+     - stab_cmfb bench, .ci/run, extracted core
    * - Phase margin, auto-bias loop
      - 62.6 deg
      - 66.6 deg
      - 70.7 deg
-     - stab_bias bench, .ci/run
+     - stab_bias bench, .ci/run, extracted core
    * - Core area
      -
      - 278,718 um2
