@@ -98,6 +98,20 @@ def is_number(token):
     return True
 
 
+SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", re.I)
+SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
+               "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    """A SPICE value with its scale suffix, such as 0.1867m or 2u; ValueError otherwise."""
+    match = SPICE_NUMBER.fullmatch(text.strip())
+    if not match:
+        raise ValueError(f"'{text}' is not a number")
+    scale = SPICE_SCALE[match.group(2).lower()] if match.group(2) else 1.0
+    return float(match.group(1)) * scale
+
+
 def parse_number(token, path, line_number):
     try:
         value = float(token)
@@ -249,6 +263,18 @@ def harmonic_amplitude(time, values, start, frequency, cycles, harmonic=1):
     return math.hypot(in_phase, quadrature)
 
 
+def settled_cycle(time, output, frequency):
+    """Start and amplitude of the last whole cycle of the record."""
+    period = 1.0 / frequency
+    settled_start = time[-1] - period
+    check_window(time, settled_start, time[-1],
+                 MIN_SAMPLES_PER_PERIOD_WAKE, period, "settled cycle")
+    settled_amplitude = harmonic_amplitude(time, output, settled_start, frequency, 1)
+    if settled_amplitude <= 0:
+        fail("the settled output amplitude is zero")
+    return settled_start, settled_amplitude
+
+
 def wake_figures(time, output, frequency, enable_time, emf, end_after):
     period = 1.0 / frequency
 
@@ -258,13 +284,7 @@ def wake_figures(time, output, frequency, enable_time, emf, end_after):
                  MIN_SAMPLES_PER_PERIOD_WAKE, period, "wake-up cycle")
     early_amplitude = harmonic_amplitude(time, output, early_end - period, frequency, 1)
 
-    # Measure the last whole cycle
-    settled_start = time[-1] - period
-    check_window(time, settled_start, time[-1],
-                 MIN_SAMPLES_PER_PERIOD_WAKE, period, "settled cycle")
-    settled_amplitude = harmonic_amplitude(time, output, settled_start, frequency, 1)
-    if settled_amplitude <= 0:
-        fail("the settled output amplitude is zero")
+    settled_start, settled_amplitude = settled_cycle(time, output, frequency)
     if early_end > settled_start:
         progress("warning: the wake-up cycle overlaps the last cycle of the record")
 
@@ -640,13 +660,7 @@ def wake_cycle_figures(time, output, frequency, enable_times, emf, end_after):
     if end_after < period:
         fail("--end-after must be at least one period")
 
-    # Measure the last whole cycle
-    settled_start = time[-1] - period
-    check_window(time, settled_start, time[-1],
-                 MIN_SAMPLES_PER_PERIOD_WAKE, period, "settled cycle")
-    settled_amplitude = harmonic_amplitude(time, output, settled_start, frequency, 1)
-    if settled_amplitude <= 0:
-        fail("the settled output amplitude is zero")
+    settled_start, settled_amplitude = settled_cycle(time, output, frequency)
 
     # Measure the cycle after each enable
     errors, gains = [], []

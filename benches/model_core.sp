@@ -55,7 +55,6 @@ print v(vdd) v(cp) v(cn) v(inp) v(inn) v(xdut.xcore.bias) v(xdut.xcore.emitter_w
 * Measure the transconductance stage
 ac dec 20 100 100meg
 let core_gain = (v(cp) - v(cn))/(v(inp) - v(inn))
-let input_ratio = (v(inp) - v(inn))/v(emf, inn)
 
 * Measure the auto-bias loop gain
 alter vemf acmag=0
@@ -70,6 +69,6 @@ let tian_c = ac3.i(vprobe)
 let D = ac3.v(ea_out)
 wrdata model_core_loop.dat A B tian_c D
 setplot ac1
-wrdata model_core_gain.dat core_gain input_ratio
+wrdata model_core_gain.dat core_gain
 .endc
 .end

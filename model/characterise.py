@@ -25,7 +25,6 @@ HD3_OUTPUT_V = 0.1
 HD3_CYCLES = 5
 ENABLE_TIME = 5e-6
 PRINTED = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 # Find each resistor of the signal path by the nets it joins
 CORE_RESISTORS = {"load": ("vdd", "cp"), "base": ("bias", "inp"), "emitter": ("emitter_wide", "vss")}
@@ -134,14 +133,6 @@ def value_at(record, values, frequency):
     return complex(np.interp(at, log_scale, values.real), np.interp(at, log_scale, values.imag))
 
 
-def spice_number(token):
-    """A SPICE value with its scale suffix, such as 0.1867m or 2u."""
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?", token.lower())
-    if not match:
-        raise ValueError(token)
-    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
-
-
 def resistor_geometry(path, cell, wanted):
     """Width and length of the rsil resistors of one subcircuit, each found by its two nets."""
     try:
@@ -166,7 +157,8 @@ def resistor_geometry(path, cell, wanted):
         for name, pair in wanted.items():
             if nets == set(pair):
                 try:
-                    found[name].append((spice_number(settings["w"]), spice_number(settings["l"])))
+                    width, length = (measure.spice_number(settings[key]) for key in ("w", "l"))
+                    found[name].append((width, length))
                 except (KeyError, ValueError):
                     fail(f"{path}: the rsil between {pair[0]} and {pair[1]} has no readable w and l")
 

@@ -286,21 +286,25 @@ def ota_hd3(p, output_peak):
     return reference * (output_peak / p["ota_hd3_output_v"]) ** 2
 
 
-def hd3_dbc(p, output_peak):
-    """HD3 at a peak differential output, the two stages' terms added with their phase.
+def third_harmonic_turn(p):
+    """Angle of the second stage's term against the pair's, in radians.
 
-    The model takes the pair's term and the second stage's term in antiphase before the loop, and turns
-    the stage's term by the phase of 1 / (1 + T) at the third harmonic, by which the loop suppresses it.
+    The model takes the two terms in antiphase before the loop, and turns the stage's term by the phase
+    of 1 / (1 + T) at the third harmonic, by which the loop suppresses it.
     """
     loop_gain = ota_gain(p, 3 * REFERENCE_FREQUENCY) * feedback_factor(p)
-    turn = np.exp(1j * (np.pi - np.angle(1 + loop_gain)))
+    return np.pi - np.angle(1 + loop_gain)
+
+
+def hd3_dbc(p, output_peak):
+    """HD3 at a peak differential output, the two stages' terms added at their angle."""
+    turn = np.exp(1j * third_harmonic_turn(p))
     return 20 * math.log10(abs(pair_hd3(p, output_peak) + ota_hd3(p, output_peak) * turn))
 
 
 def hd3_angle_deg(p):
     """Angle between the pair's and the second stage's third harmonics at the output."""
-    loop_gain = ota_gain(p, 3 * REFERENCE_FREQUENCY) * feedback_factor(p)
-    angle = math.degrees(np.pi - np.angle(1 + loop_gain)) % 360
+    angle = math.degrees(third_harmonic_turn(p)) % 360
     return 360 - angle if angle > 180 else angle
 
 

@@ -8,6 +8,9 @@ import sys
 from pathlib import Path
 
 PROJECT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(PROJECT / "benches"))
+import measure  # noqa: E402
+
 VALUES = PROJECT / "build" / "distortion_hd3" / "spec" / "values.csv"
 RECORD = PROJECT / "doc" / "records" / "hd3_transistors.csv"
 CORNERS = "typical,slow,fast"
@@ -23,9 +26,6 @@ FIGURES = {"hd3_output_peak": ("output_peak_mv", "mV"),
            "hd3_pair": ("hd3_pair_dbc", "dBc")}
 RECORD_HEADER = ["corner", "emf_peak_mv", "output_peak_mv", "hd3_dbc", "hd3_collector_dbc",
                  "hd3_pair_dbc"]
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
-            "n": 1e-9, "p": 1e-12, "f": 1e-15}
-SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", re.I)
 WHERE = re.compile(r"(\w+) emf_peak=(\S+)")
 
 
@@ -38,11 +38,10 @@ def progress(message):
 
 
 def spice_number(text):
-    match = SPICE_NUMBER.fullmatch(text.strip())
-    if not match:
-        raise RecordError(f"'{text}' is not a number")
-    scale = SUFFIXES[match.group(2).lower()] if match.group(2) else 1.0
-    return float(match.group(1)) * scale
+    try:
+        return measure.spice_number(text)
+    except ValueError as error:
+        raise RecordError(str(error)) from None
 
 
 def read_values(path):

@@ -75,11 +75,9 @@ def main(argv=None):
     write(out / "noise_model.csv", ["corner", "frequency_hz", "noise_nv"], rows)
 
     # Split the noise at 10 kHz
-    names = list(wakeamp.noise_contributions(by_corner["typical"], 10e3))
-    rows = []
-    for name in names:
-        rows.append([name] + [f"{1e9 * np.sqrt(wakeamp.noise_contributions(p, 10e3)[name]):.4f}"
-                              for p in by_corner.values()])
+    split = {corner: wakeamp.noise_contributions(p, 10e3) for corner, p in by_corner.items()}
+    rows = [[name] + [f"{1e9 * np.sqrt(split[corner][name]):.4f}" for corner in CORNERS]
+            for name in split["typical"]]
     write(out / "noise_budget_model.csv", ["source"] + CORNERS, rows)
     return 0
 
