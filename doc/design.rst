@@ -552,7 +552,10 @@ at the three corners and writes ``doc/records/model_parameters.csv``,
 ``noise_budget_model.csv``. The transistor gain is the ac bench's at the same
 corner (extracted core). The transistor noise comes from ``make
 record-noise`` and the transistor HD3 from ``make record-hd3`` (both extracted
-core, see the records below).
+core, see the records below). The model's HD3 was recomputed by
+``doc/records/model_records.py`` from that run's parameter files once the
+model took the angle between the two terms, and ``.ci/run`` prints the same
+three figures.
 
 .. list-table::
    :header-rows: 1
