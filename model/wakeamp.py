@@ -71,6 +71,11 @@ def load_parameters(path):
         raise ModelError(f"cannot read {path}: {error.strerror}") from None
     except json.JSONDecodeError as error:
         raise ModelError(f"{path} is not JSON: {error}") from None
+    return check_parameters(raw, path)
+
+
+def check_parameters(raw, path):
+    """Check a table of parameters read from path, failing on a missing, unknown or non-finite entry."""
     if not isinstance(raw, dict):
         raise ModelError(f"{path} holds no table of parameters")
 
