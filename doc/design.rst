@@ -1560,6 +1560,205 @@ curves: ``make record-noise`` and ``make record-wake-cycles`` draw
 ``doc/plots/hd3.png`` from the model's and the transistors' HD3 records with
 ``doc/plots/plot_hd3.py``.
 
+Emitter count
+-------------
+
+The core's npn13G2 array holds 3,688 emitters: 2,560 in the pair (128 devices
+of Nx=10 a side), 1,000 in QB (100 of Nx=10) and 128 in QA (128 of Nx=1). The
+SG13G2 Layout Rules recommend at most 4,000 npn13G2 emitters on a chip (section
+6.1.3), and the radio chip shares that count with the macro, so 312 are left
+for the rest of it. The pair's base resistance, which its count sets, gives
+only 0.056 of the 1.001 nV/rtHz at 10 kHz at the typical corner (model). The
+tables below weigh today's array against two halved ones.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Array
+     - Pair, a side
+     - QB
+     - QA
+     - Emitters
+     - Left for the chip
+     - Array area saved
+   * - Today
+     - 128 x Nx=10
+     - 100 x Nx=10
+     - 128 x Nx=1
+     - 3,688
+     - 312
+     -
+   * - Pair halved
+     - 64 x Nx=10
+     - 100 x Nx=10
+     - 128 x Nx=1
+     - 2,408
+     - 1,592
+     - 38,016 um2
+   * - All halved
+     - 64 x Nx=10
+     - 50 x Nx=10
+     - 64 x Nx=1
+     - 1,844
+     - 2,156
+     - 62,370 um2
+
+When you halve the pair alone, the pair's ratio to QA falls from 20 to 10, so
+PA and PB must carry about twice the current to hold the pair's 1.58 mA at QA's
+current density. RE then falls from 651 to 333 ohm, scaled so that the pair's
+current at the typical corner stays where it is, and PA and PB must grow to
+400/2 um each to keep their VSD. When you halve every group, M and N keep their
+values, so RE, the currents and the gain stay as they are, and the current
+density in the pair and both replicas doubles. N stays 1000/128 in both arrays,
+so each group's weight in the gain does not change. The area counts the freed
+slots of 27 by 11 um in the array, with two Nx=1 devices of QA to a slot. The
+pair halved frees 128 slots (14% of the core's 280,194 um2) and all halved
+frees 210 (22%). The larger PA and PB of the pair-halved array give a little of
+that back.
+
+You make every figure below with ``python3 doc/records/emitter_count.py``. It
+loads the model's parameters at each corner from
+``doc/records/model_parameters.csv`` (``make record-model``, extracted
+blocks), gives the model each array's M, N and pair base resistance,
+evaluates the model, prints the table and writes
+``doc/records/emitter_count.csv``. The noise and the change in supply current
+come from the model. The supply power adds that change, at the corner's
+supply, to what the supply bench drew on the extracted blocks (2.496, 1.942
+and 3.404 mW, ``signoff sim signoff/wakeamp.toml supply --corner
+typical,slow,fast --samples 0``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Array
+     - Corner
+     - Noise at 10 kHz
+     - Pair base resistance
+     - Extra supply current
+     - Supply power
+   * - Today
+     - typical
+     - 1.0014 nV/rtHz
+     - 0.0560 nV/rtHz
+     -
+     - 2.496 mW
+   * -
+     - slow
+     - 0.8537 nV/rtHz
+     - 0.0494 nV/rtHz
+     -
+     - 1.942 mW
+   * -
+     - fast
+     - 1.0884 nV/rtHz
+     - 0.0612 nV/rtHz
+     -
+     - 3.404 mW
+   * - Pair halved
+     - typical
+     - 1.0029 nV/rtHz
+     - 0.0793 nV/rtHz
+     - 158.2 uA
+     - 2.686 mW
+   * -
+     - slow
+     - 0.8552 nV/rtHz
+     - 0.0699 nV/rtHz
+     - 135.7 uA
+     - 2.097 mW
+   * -
+     - fast
+     - 1.0946 nV/rtHz
+     - 0.0866 nV/rtHz
+     - 173.8 uA
+     - 3.633 mW
+   * - All halved
+     - typical
+     - 1.0029 nV/rtHz
+     - 0.0793 nV/rtHz
+     - 0
+     - 2.496 mW
+   * -
+     - slow
+     - 0.8551 nV/rtHz
+     - 0.0699 nV/rtHz
+     - 0
+     - 1.942 mW
+   * -
+     - fast
+     - 1.0901 nV/rtHz
+     - 0.0866 nV/rtHz
+     - 0
+     - 3.404 mW
+
+Both halved arrays keep the pair's current and beta, so the pair's collector
+and base shot noise keep their values and only its base resistance rises, by
+the square root of 2. The total rises by 0.0015 nV/rtHz at the typical corner.
+At the fast corner the pair-halved array rises by 0.006 nV/rtHz, most of it
+because the smaller base-current share of the replicas (12/beta in place of
+22/beta) leaves the pair 0.6% below today's current there, with RE centred at
+the typical corner. The extra current is what PA and PB add from vdd into QA
+and QB, less that small change of the pair's current. The model's gain at
+10 kHz stays within 0.06 dB of today's at every corner in both arrays.
+
+Mismatch is not in the model, so the spread below is a scaling of the
+measured runs, not a run. The kit gives every npn13G2 instance its own 10%
+area error whatever its Nx, so each group's sigma from the table in "Spread of
+the gain" is scaled by the square root of its ratio of instances, and PA
+against PB by the square root of their ratio of widths. The lowest and
+highest of today's 20 samples (39.699 and 40.161 dB, extracted blocks) are
+scaled about the 40.000 dB without mismatch by the ratio of the groups' root
+sums of squares. The last column takes the gain as normal with that sigma and
+gives the chance that a new draw of the 20 samples leaves the 39.5 to 40.5 dB
+of gain_mismatch. Each change of the extracted netlist's device order draws
+anew (see "Schematic against extracted blocks").
+
+.. list-table::
+   :header-rows: 1
+
+   * - Array, typical corner
+     - Sigma of the groups
+     - Lowest and highest sample
+     - Margin to gain_mismatch
+     - Chance a new draw fails
+   * - Today
+     - 0.132 dB
+     - 39.699 to 40.161 dB
+     - 0.199 dB
+     - 0.3%
+   * - Pair halved
+     - 0.141 dB
+     - 39.677 to 40.173 dB
+     - 0.177 dB
+     - 0.8%
+   * - All halved
+     - 0.184 dB
+     - 39.578 to 40.225 dB
+     - 0.078 dB
+     - 12.5%
+
+Both halved arrays run the pair at twice today's current density, so its VBE
+rises by n VT ln 2, 14 mV at the slow corner and 18 to 22 mV at the others
+(model, the record's vbe_shift_mv). That comes off the QA branch's 0.21 V of
+headroom and the pair's VCB of about +0.03 V at the slow corner, given in the
+wakeamp architecture, section "Budgets". The model holds beta and the fitted
+degeneration at their values, although the density doubles. The pair-halved
+array also changes the auto-bias loop, whose PA and PB double, and the doubled
+replica trial in "Spread of the gain" needed a 6 pF Miller capacitor to keep
+its margin. Either change needs the transistor rows run again before it
+lands.
+
+Halve the pair alone, for 2,408 emitters. The pair's second half buys only
+0.0015 nV/rtHz at the typical corner. Halving it leaves 1,592 emitters for
+the rest of the chip and frees 38,016 um2 of the core's array, for 0.19 mW at
+the typical corner (2.69 mW against the specification's 3.2 mW, and 3.63 mW at
+the fast corner, which no row bounds). QA and QB, which set 79%
+of the spread's variance, keep their size, so gain_mismatch keeps 0.18 dB of
+margin. Halving QA and QB as well frees 564 more emitters at no power, but it
+takes the worst sample within 0.08 dB of the row, and a new draw would fail
+about one run in eight. Keep today's array only if the rest of the chip needs
+no more than 312 emitters.
+
 Known weaknesses
 ----------------
 
