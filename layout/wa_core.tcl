@@ -49,7 +49,7 @@ foreach name $bus_names {
     incr index
 }
 set bus_top [expr {$bus_base + $index * $bus_pitch}]
-set tier_base [expr {$bus_top + 8.0}]
+set tier_base [expr {$bus_top + 3.0}]
 
 if {$slots != $wide_columns + 2 * $unit_slots} {
     error "a mixed row must fill the pair row's $slots slots"
@@ -281,23 +281,20 @@ for {set slot 0} {$slot < $slots} {incr slot} {
     }
 }
 
-# Place a resistor bar with its lower pad at y and return its pad centres
-proc resistor {cell x y length width kind} {
+# Place a resistor bar standing up with its lower pad at y and return its pad centres
+proc resistor {cell x y length kind} {
     set pad [expr {$kind eq "rppd" ? 0.24 : 0.2}]
     set center [expr {$y + $length / 2.0 + $pad}]
     place $cell $x $center
     return [list [expr {$center - $length / 2.0 - $pad}] [expr {$center + $length / 2.0 + $pad}]]
 }
 
-# Join two pads of a series chain with a labelled Metal3 jumper at a given offset
-proc jumper {x1 x2 y level net} {
-    set jump_y [expr {$y + $level}]
-    foreach x [list $x1 $x2] {
-        paint_box metal2 [expr {$x - 0.15}] [expr {min($y, $jump_y) - 0.15}] [expr {$x + 0.15}] [expr {max($y, $jump_y) + 0.15}]
-        paint_vias via2 [expr {$x - 0.15}] [expr {$jump_y - 0.25}] [expr {$x + 0.15}] [expr {$jump_y + 0.25}]
-    }
-    paint_box metal3 [expr {$x1 - 0.15}] [expr {$jump_y - 0.25}] [expr {$x2 + 0.15}] [expr {$jump_y + 0.25}]
-    net_label $net metal3 [expr {$x1 + 0.5}] [expr {$jump_y - 0.25}] [expr {$x1 + 1.0}] [expr {$jump_y + 0.25}]
+# Place a resistor bar lying across with its left pad at x and return its pad centres
+proc resistor_across {cell x y length} {
+    set pad 0.2
+    set center [expr {$x + $length / 2.0 + $pad}]
+    getcell $cell 90 child 0 0 parent [on_grid $center]um [on_grid $y]um
+    return [list $x [expr {$x + $length + 2.0 * $pad}]]
 }
 
 # Size a pad's via to its bar
@@ -307,29 +304,84 @@ proc via_width {width} {
     return 0.3
 }
 
-# Draw a group of single bars with a dummy at each end
-proc bar_group {x y type length width pitch nets} {
-    set cell [device_cell $type [list w $width l $length bar 0 guard 0]]
-    set via [via_width $width]
-    foreach pair [concat {{vss vss}} $nets {{vss vss}}] {
-        lassign [resistor $cell $x $y $length $width $type] bottom top
-        drop_bottom [lindex $pair 0] $x $bottom $via
-        drop_top [lindex $pair 1] $x $top $via $width
-        set x [expr {$x + $pitch}]
+# Set out the Metal4 lanes on one side of the resistor block, from x rightwards
+proc set_lanes {side x lanes} {
+    global lane_x lane_width lane_top
+    foreach {net width} $lanes {
+        set lane_x($side,$net) [expr {$x + $width / 2.0}]
+        set lane_width($side,$net) $width
+        set lane_top($side,$net) -1e9
+        set x [expr {$x + $width + 0.8}]
     }
-    return $x
+    return [expr {$x - 0.8}]
 }
 
-# Place RE, RL and Rb
-puts "drawing the resistors"
-set resistor_y [expr {$tier_base + 4.0}]
-set x 2.0
-set x [bar_group $x $resistor_y rsil 186.7 2.0 5.5 {{vss emitter_wide}}]
-set x [bar_group [expr {$x + 3.0}] $resistor_y rsil 142.3 2.0 5.5 {{cp vdd} {cn vdd}}]
-set x [bar_group [expr {$x + 3.0}] $resistor_y rsil 143.1 1.0 4.5 {{inp bias} {inn bias}}]
+# Run a Metal2 stub from a pad out to its lane
+proc stub {side net pad_x y width} {
+    global lane_x lane_width lane_top
+    set x $lane_x($side,$net)
+    set half_lane [expr {$lane_width($side,$net) / 2.0}]
+    set half [expr {max($width, 0.5) / 2.0}]
+    paint_box metal2 [expr {min($pad_x, $x - $half_lane)}] [expr {$y - $width / 2.0}] [expr {max($pad_x, $x + $half_lane)}] [expr {$y + $width / 2.0}]
+    paint_vias {via2 via3} [expr {$x - $half_lane}] [expr {$y - $half}] [expr {$x + $half_lane}] [expr {$y + $half}]
+    if {$y + $half > $lane_top($side,$net)} {
+        set lane_top($side,$net) [expr {$y + $half}]
+    }
+}
 
-# Interleave the replica base resistors, A for QA and B for QB
-set x [expr {$x + 3.0}]
+# Drop every lane to its bus
+proc drop_lanes {} {
+    global lane_x lane_width lane_top
+    foreach key [array names lane_x] {
+        set net [lindex [split $key ,] 1]
+        if {$lane_top($key) < 0} {
+            error "lane $key takes no pad"
+        }
+        drop $net $lane_x($key) $lane_top($key) $lane_width($key)
+    }
+}
+
+# Draw a group of bars lying across, a dummy at each end, and return the last bar's centre
+proc bar_rows {x y length width pitch nets} {
+    set cell [device_cell rsil [list w $width l $length bar 0 guard 0]]
+    set stub_width [via_width $width]
+    foreach pair [concat {{vss vss}} $nets {{vss vss}}] {
+        lassign [resistor_across $cell $x $y $length] left right
+        stub left [lindex $pair 0] $left $y $stub_width
+        stub right [lindex $pair 1] $right $y $stub_width
+        set y [expr {$y + $pitch}]
+    }
+    return [expr {$y - $pitch}]
+}
+
+# Join two pads at one end of a series chain with a labelled Metal3 jumper at jump_x
+proc jumper {jump_x pad_x y1 y2 net} {
+    foreach y [list $y1 $y2] {
+        paint_box metal2 [expr {min($pad_x, $jump_x - 0.25)}] [expr {$y - 0.15}] [expr {max($pad_x, $jump_x + 0.25)}] [expr {$y + 0.15}]
+        paint_vias via2 [expr {$jump_x - 0.25}] [expr {$y - 0.15}] [expr {$jump_x + 0.25}] [expr {$y + 0.15}]
+    }
+    paint_box metal3 [expr {$jump_x - 0.25}] [expr {$y1 - 0.15}] [expr {$jump_x + 0.25}] [expr {$y2 + 0.15}]
+    net_label $net metal3 [expr {$jump_x - 0.25}] [expr {$y1 + 0.5}] [expr {$jump_x + 0.25}] [expr {$y1 + 1.0}]
+}
+
+# Set out the resistor block, bars lying across between two sets of lanes
+# The lanes run down on Metal4 outside the bars' ends, so that no wire crosses a matched bar.
+puts "drawing the resistors"
+set resistor_left 10.6
+set_lanes left -1.5 {vss 1.2 cp 1.2 cn 1.2 inp 0.6 inn 0.6}
+
+# Start the right lanes beyond RE, the longest bar
+set right_end [expr {$resistor_left + 186.7 + 0.4}]
+set lanes_right [set_lanes right [expr {$right_end + 1.2}] {emitter_wide 0.6 bias 0.6 base_unit 0.6 base_wide 0.6 vdd 1.2 vss 1.2}]
+
+# Stack Rb, RL and RE from the bottom
+set y [expr {$tier_base + 1.2}]
+set y [bar_rows $resistor_left $y 143.1 1.0 3.0 {{inp bias} {inn bias}}]
+set y [bar_rows $resistor_left [expr {$y + 5.5}] 142.3 2.0 4.0 {{cp vdd} {cn vdd}}]
+set y [bar_rows $resistor_left [expr {$y + 6.0}] 186.7 2.0 4.0 {{vss emitter_wide}}]
+
+# Interleave the replica base resistors above them, A for QA and B for QB
+set y [expr {$y + 5.25}]
 set segment [device_cell rsil [list w 0.5 l $base_segment_length bar 0 guard 0]]
 set order [list D]
 for {set i 0} {$i < $base_segments / 2} {incr i} {
@@ -339,40 +391,42 @@ lappend order D
 set a_pads {}
 set b_pads {}
 foreach role $order {
-    lassign [resistor $segment $x $resistor_y $base_segment_length 0.5 rsil] bottom top
+    lassign [resistor_across $segment $resistor_left $y $base_segment_length] left right
     if {$role eq "D"} {
-        drop_bottom vss $x $bottom 0.3
-        drop_top vss $x $top 0.3 0.5
+        stub left vss $left $y 0.3
+        stub right vss $right $y 0.3
     } elseif {$role eq "A"} {
-        lappend a_pads [list $x $bottom $top]
+        lappend a_pads [list $left $right $y]
     } else {
-        lappend b_pads [list $x $bottom $top]
+        lappend b_pads [list $left $right $y]
     }
-    set x [expr {$x + 4.0}]
+    set y [expr {$y + 2.5}]
 }
+set resistor_top [expr {$y - 2.5 + 0.5}]
 
-# Chain each replica's segments, A's jumpers outside B's below and inside above
+# Chain each replica's segments, A's jumpers outside B's on the left and inside on the right
 foreach pads [list $a_pads $b_pads] start {bias bias} end {base_unit base_wide} chain {A B} tap {unit_tap wide_tap} {
     set count [llength $pads]
     for {set i 0} {$i < $count} {incr i} {
-        lassign [lindex $pads $i] pad_x bottom top
+        lassign [lindex $pads $i] left right pad_y
         if {$i == 0} {
-            drop_top $start $pad_x $top 0.3 0.5
+            stub right $start $right $pad_y 0.3
         }
         if {$i == $count - 1} {
-            drop_top $end $pad_x $top 0.3 0.5
+            stub right $end $right $pad_y 0.3
             continue
         }
-        set next_x [lindex $pads [expr {$i + 1}] 0]
+        set next_y [lindex $pads [expr {$i + 1}] 2]
         if {$i % 2 == 0} {
-            set level [expr {$chain eq "A" ? -3.0 : -1.5}]
-            jumper $pad_x $next_x $bottom $level $tap[expr {$i + 1}]
+            set level [expr {$chain eq "A" ? 3.0 : 1.5}]
+            jumper [expr {$left - $level}] $left $pad_y $next_y $tap[expr {$i + 1}]
         } else {
             set level [expr {$chain eq "A" ? 1.5 : 3.0}]
-            jumper $pad_x $next_x $top $level $tap[expr {$i + 1}]
+            jumper [expr {$right + $level}] $right $pad_y $next_y $tap[expr {$i + 1}]
         }
     }
 }
+drop_lanes
 
 # Find a source or drain strip of the kit generator's MOS, gate contacts on top only
 proc strip_x {center_x l nf i} {
@@ -406,12 +460,19 @@ proc mos {type x y w l nf nets gate {gate_out left}} {
     return [list $active_top $pad_bottom $pad_top $half]
 }
 
+# Set out the MOS band right of the resistor block
+# Every device below keeps its place from the band's left edge, and the gaps between the
+# groups leave room for the Metal4 drops of the capacitors and the zero resistor above.
 puts "drawing the MOS devices"
-set mos_y [expr {$tier_base + 6.0}]
+set mos_y [expr {$tier_base + 4.5}]
+set band_left [expr {$lanes_right + 1.3}]
+set pmos_left $band_left
+set nmos_left [expr {$band_left + 151.0}]
+set mute_left [expr {$band_left + 211.5}]
 
 # Interdigitate PA and PB finger by finger, drains in ABBA order, a dummy finger at each end
 set fingers 42
-set source_x 172.0
+set source_x [expr {$pmos_left + 55.0}]
 set nets {vdd}
 for {set i 1} {$i < $fingers} {incr i} {
     if {$i % 2 == 1} {
@@ -443,15 +504,15 @@ foreach finger {6 16 25 35} {
 set pmos_top [expr {$active_top + 0.8}]
 
 # Place the other PMOS devices beside PA and PB
-mos sg13_lv_pmos 232.0 $mos_y 4.0 2.0 2 {ea_mirror vdd ea_out} ea_mirror
-mos sg13_lv_pmos 240.0 $mos_y 1.0 2.0 1 {bias vdd} kick
-mos sg13_lv_pmos 247.0 $mos_y 10.0 2.0 1 {kick vdd} pgate
-mos sg13_lv_pmos 253.0 $mos_y 2.0 0.13 1 {pgate vdd} enable
-mos sg13_lv_pmos 258.0 $mos_y 1.0 0.13 1 {kick vdd} enable
-well_ring n 117.0 [expr {$mos_y - 3.5}] 263.0 [expr {$pmos_top + 2.5}] vdd
+mos sg13_lv_pmos [expr {$pmos_left + 115.0}] $mos_y 4.0 2.0 2 {ea_mirror vdd ea_out} ea_mirror
+mos sg13_lv_pmos [expr {$pmos_left + 123.0}] $mos_y 1.0 2.0 1 {bias vdd} kick
+mos sg13_lv_pmos [expr {$pmos_left + 130.0}] $mos_y 10.0 2.0 1 {kick vdd} pgate
+mos sg13_lv_pmos [expr {$pmos_left + 136.0}] $mos_y 2.0 0.13 1 {pgate vdd} enable
+mos sg13_lv_pmos [expr {$pmos_left + 141.0}] $mos_y 1.0 0.13 1 {kick vdd} enable
+well_ring n $pmos_left [expr {$mos_y - 3.5}] [expr {$pmos_left + 146.0}] [expr {$pmos_top + 2.5}] vdd
 
 # Place the error amplifier's pair in ABBA order between dummies, then the NMOS devices
-set x 274.0
+set x [expr {$nmos_left + 6.0}]
 foreach role {dummy plus minus minus plus dummy} {
     switch $role {
         dummy {mos sg13_lv_nmos $x $mos_y 5.0 1.0 1 {vss vss} vss}
@@ -460,29 +521,25 @@ foreach role {dummy plus minus minus plus dummy} {
     }
     set x [expr {$x + 4.0}]
 }
-mos sg13_lv_nmos 302.0 $mos_y 4.0 2.0 2 {ea_tail vss ib_ea} ib_ea
-mos sg13_lv_nmos 310.0 $mos_y 1.0 2.0 1 {kick vss} ib_ea
-mos sg13_lv_nmos 315.0 $mos_y 2.0 0.13 1 {bias vss} disable
-mos sg13_lv_nmos 320.0 $mos_y 1.0 0.13 1 {ib_ea vss} disable
-well_ring p 268.0 [expr {$mos_y - 3.5}] 324.0 [expr {$mos_y + 8.5}] vss
+mos sg13_lv_nmos [expr {$nmos_left + 34.0}] $mos_y 4.0 2.0 2 {ea_tail vss ib_ea} ib_ea
+mos sg13_lv_nmos [expr {$nmos_left + 42.0}] $mos_y 1.0 2.0 1 {kick vss} ib_ea
+mos sg13_lv_nmos [expr {$nmos_left + 47.0}] $mos_y 2.0 0.13 1 {bias vss} disable
+mos sg13_lv_nmos [expr {$nmos_left + 52.0}] $mos_y 1.0 0.13 1 {ib_ea vss} disable
+set nmos_top [expr {$mos_y + 8.5}]
+well_ring p $nmos_left [expr {$mos_y - 3.5}] [expr {$nmos_left + 56.0}] $nmos_top vss
 
-# Place the zero resistor and the Miller capacitor
+# Place the Miller capacitor above the NMOS ring
+# Both plates come out on the left, where their drops pass between the PMOS and NMOS rings.
 puts "drawing the Miller capacitor"
-set zero_x 332.0
-set zero [device_cell rppd {w 1.0 l 38.4 bar 0 guard 0}]
-lassign [resistor $zero $zero_x $mos_y 38.4 1.0 rppd] bottom top
-drop_bottom wide $zero_x $bottom 0.6
-drop_top zero $zero_x $top 0.6 1.0
-
-set cap_x 378.0
-set cap_y [expr {$tier_base + 38.0}]
+set cap_x [expr {$pmos_left + 178.3}]
+set cap_y [expr {$nmos_top + 1.5 + 26.4}]
 set capacitor [device_cell cap_cmim {w 51.6 l 51.6 wmax 60 lmax 60}]
 place $capacitor $cap_x $cap_y
 
-# Take the bottom plate out on a Metal5 tab
-paint_box metal5 [expr {$cap_x - 2.0}] [expr {$cap_y - 30.5}] [expr {$cap_x + 2.0}] [expr {$cap_y - 26.0}]
-paint_vias via4 [expr {$cap_x - 1.5}] [expr {$cap_y - 30.0}] [expr {$cap_x + 1.5}] [expr {$cap_y - 27.5}]
-drop pgate $cap_x [expr {$cap_y - 27.5}] 3.0
+# Take the bottom plate out on a Metal5 tab beyond the top plate's island
+paint_box metal5 [expr {$cap_x - 35.5}] [expr {$cap_y - 16.0}] [expr {$cap_x - 25.0}] [expr {$cap_y - 12.0}]
+paint_vias via4 [expr {$cap_x - 35.0}] [expr {$cap_y - 15.5}] [expr {$cap_x - 34.0}] [expr {$cap_y - 12.5}]
+drop pgate [expr {$cap_x - 34.5}] [expr {$cap_y - 12.5}] 1.0
 
 # Take the top plate out on a TopMetal1 tab to a Metal5 island
 set tab_x [expr {$cap_x - 30.4}]
@@ -491,9 +548,16 @@ paint_box metal5 [expr {$tab_x - 2.0}] [expr {$cap_y - 24.0}] [expr {$tab_x + 2.
 paint_vias {via4 via5} [expr {$tab_x - 1.6}] [expr {$cap_y - 23.6}] [expr {$tab_x + 1.6}] [expr {$cap_y - 20.4}]
 drop zero $tab_x [expr {$cap_y - 20.4}] 3.0
 
-# Place the collector mute switch and its ramp source in their own n-well, right of the Miller capacitor
+# Stand the zero resistor right of the Miller capacitor, its drops between the NMOS ring and the mute
+set zero_x [expr {$nmos_left + 55.5}]
+set zero [device_cell rppd {w 1.0 l 38.4 bar 0 guard 0}]
+lassign [resistor $zero $zero_x [expr {$nmos_top + 2.0}] 38.4 rppd] bottom top
+drop_bottom wide $zero_x $bottom 0.6
+drop_top zero $zero_x $top 0.6 1.0
+
+# Place the collector mute switch and its ramp source in their own n-well
 puts "drawing the collector mute"
-set mute_x 422.0
+set mute_x [expr {$mute_left + 14.5}]
 set fingers 40
 set nets {}
 for {set i 0} {$i <= $fingers} {incr i} {
@@ -501,16 +565,17 @@ for {set i 0} {$i <= $fingers} {incr i} {
 }
 lassign [mos sg13_lv_pmos $mute_x $mos_y 20.0 0.13 $fingers $nets mute] active_top pad_bottom pad_top half
 set mute_landing [expr {[strip_x $mute_x 0.13 $fingers 0] - 1.0}]
-mos sg13_lv_pmos 442.0 $mos_y 1.0 8.0 1 {mute vdd} pgate
-well_ring n 407.5 [expr {$mos_y - 3.5}] 450.5 [expr {$pad_top + 2.5}] vdd
+mos sg13_lv_pmos [expr {$mute_left + 34.5}] $mos_y 1.0 8.0 1 {mute vdd} pgate
+set mute_top [expr {$pad_top + 2.5}]
+well_ring n $mute_left [expr {$mos_y - 3.5}] [expr {$mute_left + 43.0}] $mute_top vdd
 
 # Place the reset in its own substrate ring
-mos sg13_lv_nmos 458.0 $mos_y 1.0 0.13 1 {mute vss} disable
-well_ring p 454.0 [expr {$mos_y - 3.5}] 461.5 [expr {$mos_y + 8.5}] vss
+mos sg13_lv_nmos [expr {$mute_left + 50.5}] $mos_y 1.0 0.13 1 {mute vss} disable
+well_ring p [expr {$mute_left + 46.5}] [expr {$mos_y - 3.5}] [expr {$mute_left + 54.0}] [expr {$mos_y + 8.5}] vss
 
-# Place the mute capacitor above them
-set mute_cap_x 445.0
-set mute_cap_y [expr {$mos_y + 55.0}]
+# Place the mute capacitor above them, clear of the n-well
+set mute_cap_x [expr {$mute_left + 37.5}]
+set mute_cap_y [expr {$mute_top + 1.0 + 2.1 + 21.1}]
 set capacitor [device_cell cap_cmim {w 41.0 l 41.0 wmax 60 lmax 60}]
 place $capacitor $mute_cap_x $mute_cap_y
 
@@ -525,6 +590,7 @@ paint_box metal6 [expr {$mute_landing - 2.0}] [expr {$mute_cap_y - 18.9}] [expr 
 paint_box metal5 [expr {$mute_landing - 2.0}] [expr {$mute_cap_y - 18.9}] [expr {$mute_landing + 2.0}] [expr {$mute_cap_y - 14.9}]
 paint_vias {via4 via5} [expr {$mute_landing - 1.6}] [expr {$mute_cap_y - 18.5}] [expr {$mute_landing + 1.6}] [expr {$mute_cap_y - 15.3}]
 drop mute $mute_landing [expr {$mute_cap_y - 15.3}]
+puts "tier top: resistors [format %.2f $resistor_top], Miller capacitor [format %.2f [expr {$cap_y + 26.4}]], mute capacitor [format %.2f [expr {$mute_cap_y + 21.1}]]"
 
 # Paint and label the buses, and write the GDS
 paint_buses
