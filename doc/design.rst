@@ -181,9 +181,70 @@ finger at each end. The error amplifier's pair is four 5 um halves in ABBA
 order between two dummies. RL, Rb and RE are straight bars with a dummy bar at
 each end of each group, and each replica base resistor is four rsil segments
 interleaved ABBA with the other replica's. The collector mute (see the start
-transient below) sits right of the Miller capacitor, its switch as 40 fingers
-of 20 um whose drains alternate between cp and cn. Every port and every net
-that a bench probes or seeds is labelled on metal in the top cell.
+transient below) has its switch as 40 fingers of 20 um whose drains alternate
+between cp and cn. Every port and every net that a bench probes or seeds is
+labelled on metal in the top cell.
+
+Between the array and the other devices run 21 horizontal Metal3 buses, one
+for each port and each labelled inner net, each on its own track. Every device
+above them reaches its bus on a Metal4 line straight down, and the array
+reaches the buses on Metal2. A port bus is the only Metal3 shape on its track,
+so the top level can extend it on Metal3 to the cell's left or right edge. The
+coordinates below are in the cell's GDS, whose outline runs from -3.03 to
+489.03 um in x.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port bus
+     - Track, y (um)
+     - Drawn from x to x (um)
+   * - vss
+     - 298.0 to 299.6
+     - -2.50 to 479.50
+   * - cp
+     - 301.0 to 302.6
+     - -0.50 to 446.35
+   * - inp
+     - 304.0 to 305.6
+     - 3.50 to 405.55
+   * - inn
+     - 307.0 to 308.6
+     - 4.90 to 403.75
+   * - cn
+     - 310.0 to 311.6
+     - 1.50 to 445.84
+   * - vdd
+     - 328.0 to 329.6
+     - 203.50 to 460.34
+   * - pgate
+     - 331.0 to 332.6
+     - 228.19 to 451.11
+   * - ea_out
+     - 334.0 to 335.6
+     - 325.23 to 378.46
+   * - ib_ea
+     - 343.0 to 344.6
+     - 389.32 to 412.89
+   * - enable
+     - 349.0 to 350.6
+     - 342.44 to 350.05
+   * - disable
+     - 352.0 to 353.6
+     - 404.44 to 471.05
+
+The devices above the buses fill a tier 73 um tall. The resistor bars lie
+across its left part in one block, Rb at the bottom, then RL, RE and the eight
+base segments, each group left-aligned. Metal2 stubs take every bar's end pads
+out to Metal4 lanes beyond the block's ends, so no wire crosses a matched bar,
+and the base segments' series jumpers run on Metal3 beside those ends. Right
+of the block the MOS devices stand in one band, the PMOS ring with PA and PB,
+the NMOS ring with the error amplifier, then the mute switch and its reset.
+The Miller capacitor, the zero resistor and the mute capacitor stand in a
+second band above them. Both plates of the Miller capacitor come out on its
+left, where their drops pass between the PMOS and NMOS rings. Before this
+arrangement the bars stood upright and set a tier about 195 um tall, and the
+cell measured 492 by 569 um.
 
 .. list-table::
    :header-rows: 1
@@ -191,11 +252,14 @@ that a bench probes or seeds is labelled on metal in the top cell.
    * - Figure
      - Value
      - Run
+   * - Outline
+     - 492.06 by 445.57 um
+     - ``make layout``, read from ``build/gds/wa_core.gds``
    * - Area
-     - 280,194 um2
-     - ``signoff run signoff/wa_core.toml -j 2``, with the collector mute
+     - 219,247 um2
+     - ``signoff run signoff/wa_core.toml -j 3``, with the resistor bars lying across
    * - Wiring capacitance
-     - 7,892 fF (extracted, capacitance only)
+     - 7,692 fF (extracted, capacitance only)
      - same run
    * - DRC errors in the kit's KLayout deck
      - 0
@@ -215,8 +279,32 @@ vss, and the extracted operating point then stalled. That stall was later
 traced to the unseeded thermal nodes, so the empty end slots (32 of them in the
 pair rows) can take dummies again, each of which counts against the emitter
 limit below. The extraction also gives each of the 22 resistor bodies a
-floating node of its own, which carries 654 fF in total that reaches neither
-terminal (read from ``build/extracted/wa_core.spice``).
+floating node of its own, which carries 620 fF in total that reaches neither
+terminal (read from ``build/extracted/wa_core.spice`` after ``make extract``).
+
+The macro's own rows hold with the redrawn core. Each figure below is one
+bench of ``signoff/wakeamp.toml`` at one corner on the extracted blocks, run
+with ``signoff sim signoff/wakeamp.toml BENCH --corner CORNER``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Bench and corner
+     - Redrawn core
+     - Upright bars (``.ci/run``)
+   * - gain_typ
+     - ac, typical
+     - 40.00 dB
+     - 40.00 dB
+   * - pm_bias
+     - stab_bias, fast
+     - 62.4 deg
+     - 62.2 deg
+   * - startup
+     - startup, slow
+     - 16.6 us
+     - 16.6 us
 
 The core's own bench
 --------------------
@@ -229,9 +317,9 @@ PMOS mirror does, and drives enable and disable through 1 kohm with 10 ns
 edges. Each collector is loaded by R1 into a summing node that carries a copy
 of the OTA's 3000/4 um input device, and by R2 to a node held at the
 collectors' common mode, as the OTA's common-mode loop holds its outputs.
-pm_core is 66.2, 70.4 and 62.7 degrees at the typical, slow and fast corners
-(extracted core with the collector mute, ``signoff run signoff/wa_core.toml
--j 2``), close to pm_bias in the whole macro.
+pm_core is 66.4, 70.5 and 62.8 degrees at the typical, slow and fast corners
+(extracted core with the resistor bars lying across, ``signoff run
+signoff/wa_core.toml -j 3``), close to pm_bias in the whole macro.
 
 Layout of the OTA
 -----------------
@@ -1571,7 +1659,7 @@ pass over each block.
   spread of the gain cannot shrink much within that limit (see the spread of
   the gain above).
 - The npn13G2 arrays have no dummy devices at their edges.
-- The extraction leaves the area capacitance of each resistor body (654 fF
+- The extraction leaves the area capacitance of each resistor body (620 fF
   in the core, 489 fF in the OTA) on a floating node, which the sign-off holds
   with 1e15 ohm. The macro's operating point before a seed then fails at the
   slow corner, which is why the seeds of the levels with the drawn OTA start
