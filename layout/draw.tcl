@@ -39,7 +39,13 @@ proc device_cell {type params} {
     select cell $instance
     delete
     select clear
-    return $cell
+
+    # Name the device after its block too
+    # The generator gives the same name to unequal devices of different blocks,
+    # and the top level reads all blocks into one library.
+    set unique ${cell}_[cellname list self]
+    cellname rename $cell $unique
+    return $unique
 }
 
 # Stretch a bus to a connection
