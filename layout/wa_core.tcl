@@ -272,6 +272,15 @@ for {set slot 0} {$slot < $slots} {incr slot} {
 paint_box metal4 0 -9.0 $array_width -5.0
 paint_box metal4 0 [expr {$array_height + 5.0}] $array_width [expr {$array_height + 9.0}]
 
+# Strap the vss bus down to the upper bar over every slot
+# RE returns QB's current into this bus, so it is tied to the array's Metal4 at every slot
+# rather than only through the thin vss lines on Metal2.
+for {set slot 0} {$slot < $slots} {incr slot} {
+    set left [slot_left $slot]
+    paint_box metal4 [expr {$left + 8.0}] [expr {$array_height + 9.0}] [expr {$left + 15.0}] [expr {$bus_y(vss) + $bus_width - 0.1}]
+    paint_vias via3 [expr {$left + 8.0}] [expr {$bus_y(vss) + 0.1}] [expr {$left + 15.0}] [expr {$bus_y(vss) + $bus_width - 0.1}]
+}
+
 # Ring the array with a substrate tap, tied to the Metal4 bars
 tap_ring p -3.0 -3.0 [expr {$array_width + 3.0}] [expr {$array_height + 3.0}]
 for {set slot 0} {$slot < $slots} {incr slot} {
