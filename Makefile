@@ -4,7 +4,7 @@ CONFIG = signoff/wakeamp.toml
 BENCH = wake
 CORNER = typical
 
-.PHONY: all sim signoff test extract crossings layout layout-plot clean
+.PHONY: all sim signoff test extract crossings layout layout-plot antenna clean
 
 all: test signoff
 
@@ -15,7 +15,7 @@ sim: layout
 # Run the whole sign-off of the macro and of the drawn cells, side by side
 # Each configuration writes its own log, which is printed whole once all have ended,
 # and the target fails when any of them failed.
-SIGNOFF_CONFIGS = wakeamp wa_core wa_ota wa_bias
+SIGNOFF_CONFIGS = wakeamp wakeamp_macro wa_core wa_ota wa_bias
 
 signoff: layout
 	mkdir -p build
@@ -39,9 +39,10 @@ signoff: layout
 test: extract
 	python3 -m pytest -v tests
 
-# Extract every drawn cell into build/extracted, whose nets and npn13G2 the operating-point seeds name
+# Extract every drawn cell and the whole macro into build/extracted, whose nets and npn13G2 the operating-point seeds name
 extract: layout
 	signoff extract $(CONFIG) --out build/extract --to build/extracted
+	signoff extract signoff/wakeamp_macro.toml --out build/extract_macro --to build/extracted
 
 # Run each block's shortest bench and the row benches at the crossings outside the corners
 # Each entry names a crossing configuration and one of its benches, joined by a colon.
@@ -137,7 +138,7 @@ record-model: layout
 # Draw the core from the kit's npn13G2 PCell and Magic's device generators, and the OTA and the bias cell from the generators alone
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: build/gds/wa_core.gds build/gds/wa_ota.gds build/gds/wa_bias.gds
+layout: build/gds/wa_core.gds build/gds/wa_ota.gds build/gds/wa_bias.gds build/gds/wakeamp.gds
 
 build/gds/npn13G2_nx10.gds: layout/npn_cells.py
 	klayout -b -r layout/npn_cells.py -rd output=build/gds
@@ -151,6 +152,26 @@ build/gds/wa_%.gds: layout/wa_%.tcl layout/draw.tcl layout/add_extblock.py
 
 # Read the kit's npn13G2 cells into the core
 build/gds/wa_core.gds: build/gds/npn13G2_nx10.gds
+
+# Place the three drawn cells in the top level, and write its abstract beside its GDS
+build/gds/wakeamp.gds: layout/wakeamp.tcl layout/draw.tcl build/gds/wa_core.gds build/gds/wa_ota.gds build/gds/wa_bias.gds
+	rm -f $@ build/lef/wakeamp.lef
+	mkdir -p build/lef
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/wakeamp.tcl </dev/null
+	test -s $@ && test -s build/lef/wakeamp.lef
+
+# Run the kit's antenna rules on the whole macro, which signoff leaves aside
+# The kit's runner prints its verdict and exits non-zero on a violation, so the report is
+# also searched for a violation to make a silent runner fail the target.
+ANTENNA_DIR = build/antenna
+PYTHON_EXE ?= python3
+
+antenna: build/gds/wakeamp.gds
+	rm -rf $(ANTENNA_DIR)
+	$(PYTHON_EXE) $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=build/gds/wakeamp.gds \
+		--topcell=wakeamp --run_dir=$(ANTENNA_DIR) --antenna_only --mp=1 > $(ANTENNA_DIR).log 2>&1; \
+		status=$$?; cat $(ANTENNA_DIR).log; \
+		[ $$status -eq 0 ] && grep -q "No DRC violations detected" $(ANTENNA_DIR).log && ! grep -q "Violated rules" $(ANTENNA_DIR).log
 
 # Plot the layout of each drawn cell
 layout-plot: layout

@@ -1,5 +1,10 @@
 * wakeamp top level
 
+* Take the blocks, which the layout check of the drawn macro needs
+.include wa_core.spice
+.include wa_ota.spice
+.include wa_bias.spice
+
 * Top level with its two loops opened at ports, for the stability benches
 .subckt wakeamp_open vdd vss en inp inn outp outn drive_p drive_n ea_out pgate
 
@@ -17,12 +22,6 @@ xinput_n cn sum_p vss rsil w=2u l=142.3u
 * whose error of a few hundredths of a dB moves with the output stage's current.
 xfeedback_p outp sum_n vss rsil w=2u l=1944.5u
 xfeedback_n outn sum_p vss rsil w=2u l=1944.5u
-
-* Add estimated wire loads
-cwire_sum_p sum_p vss 30f
-cwire_sum_n sum_n vss 30f
-cwire_out_p outp vss 50f
-cwire_out_n outn vss 50f
 .ends wakeamp_open
 
 .subckt wakeamp vdd vss en inp inn outp outn
