@@ -10,9 +10,10 @@ import pytest
 
 PROJECT = Path(__file__).resolve().parents[1]
 MAKE_GUESS = PROJECT / "benches" / "make_guess.py"
-SEEDS = ["guess_top.spice", "guess_open.spice", "guess_core.spice", "guess_ota.spice"]
+SEEDS = ["guess_top.spice", "guess_open.spice", "guess_core.spice", "guess_ota.spice", "guess_macro.spice"]
 EXTRACTED = PROJECT / "build" / "extracted" / "wa_core.spice"
 EXTRACTED_OTA = PROJECT / "build" / "extracted" / "wa_ota.spice"
+EXTRACTED_MACRO = PROJECT / "build" / "extracted" / "wakeamp.spice"
 CORE_PATHS = {"guess_top.spice": "xdut.xopen.xcore.", "guess_open.spice": "xdut.xcore.",
               "guess_core.spice": "xdut.xcore."}
 DRAWN_PATHS = {"guess_top.spice": {"xdut.xopen.xcore.": "wa_core", "xdut.xopen.xota.": "wa_ota"},
@@ -74,7 +75,8 @@ def test_ota_seed_names_the_bench_nets_and_the_inner_nets(fresh_seeds):
 
 
 @pytest.mark.parametrize("name, from_zero", [("guess_top.spice", True), ("guess_open.spice", True),
-                                             ("guess_core.spice", False), ("guess_ota.spice", True)])
+                                             ("guess_core.spice", False), ("guess_ota.spice", True),
+                                             ("guess_macro.spice", True)])
 def test_seed_starts_the_drawn_ota_from_zero(fresh_seeds, name, from_zero):
     text = (fresh_seeds / name).read_text()
     print(name, "starts from zero" if from_zero else "starts from its operating point")
@@ -94,7 +96,7 @@ def extracted_nets(path):
     return nets
 
 
-@pytest.mark.parametrize("name", SEEDS)
+@pytest.mark.parametrize("name", SEEDS[:-1])
 def test_seed_names_only_nets_of_the_extracted_cells(name):
     nets = {"wa_core": extracted_nets(EXTRACTED), "wa_ota": extracted_nets(EXTRACTED_OTA)}
     print(f"{len(nets['wa_core'])} nets in {EXTRACTED}, {len(nets['wa_ota'])} in {EXTRACTED_OTA}")
@@ -163,6 +165,66 @@ def test_seed_fails_without_the_extracted_core(tmp_path):
 def test_seed_fails_on_a_garbled_extracted_core(tmp_path, text, phrase):
     (tmp_path / "extracted").mkdir()
     (tmp_path / "extracted" / "wa_core.spice").write_text(text)
+    result = run_make_guess(tmp_path / "seeds", tmp_path / "extracted")
+    assert result.returncode != 0
+    assert phrase in result.stderr
+
+
+def copy_extracted(folder, macro_text=None):
+    """Copy the extracted blocks into a folder, with the macro's netlist given or copied."""
+    folder.mkdir()
+    for path in (EXTRACTED, EXTRACTED_OTA, EXTRACTED_MACRO):
+        (folder / path.name).write_text(path.read_text())
+    if macro_text is not None:
+        (folder / EXTRACTED_MACRO.name).write_text(macro_text)
+
+
+def test_macro_seed_names_the_flat_nets_and_every_npn13g2(fresh_seeds):
+    text = (fresh_seeds / "guess_macro.spice").read_text()
+    nets = extracted_nets(EXTRACTED_MACRO)
+    seeded = re.findall(r"^\.nodeset v\((\S+?)\)=\{guess\d+\}$", text, re.M)
+    print(f"{len(seeded)} nets seeded, {len(nets)} nets in {EXTRACTED_MACRO}")
+    for net in ["inp", "outn", "xbench.xdut.pgate", "xbench.xdut.xopen_sum_p", "xbench.xdut.xopen_xcore_bias",
+                "xbench.xdut.xopen_xota_miller_n", "xbench.xdut.xopen_xbias_gate_p"]:
+        print("looking for", net)
+        assert net in seeded
+        assert f"let guess = v({net})[last]" in text
+    assert all(net[len("xbench.xdut."):] in nets for net in seeded if net.startswith("xbench.xdut."))
+    assert not any("xopen." in net for net in seeded)
+    extracted = re.findall(r"^(X\S+) .* npn13g2 ", EXTRACTED_MACRO.read_text(), re.M | re.I)
+    thermal = [line for line in guarded_lines(text) if ".t)=" in line]
+    print(f"{len(thermal)} thermal seeds against {len(extracted)} npn13g2 in the flat netlist")
+    assert len(extracted) > 100
+    assert thermal == [f".nodeset v(xbench.xdut.{name.lower()}.t)=0" for name in extracted]
+
+
+def test_macro_seed_leaves_out_only_the_merged_joints(tmp_path):
+    copy_extracted(tmp_path / "extracted")
+    result = run_make_guess(tmp_path / "seeds", tmp_path / "extracted")
+    assert result.returncode == 0
+    assert "leaving out 6 joints that LVS merges" in result.stderr
+    text = (tmp_path / "seeds" / "guess_macro.spice").read_text()
+    assert "unit_tap1" not in text and "wide_tap3" not in text
+
+
+def test_macro_seed_fails_on_an_unlabelled_net_of_the_macro(tmp_path):
+    text = EXTRACTED_MACRO.read_text().replace(" xopen_xota_miller_p ", " net_1_2_3 ")
+    copy_extracted(tmp_path / "extracted", text)
+    result = run_make_guess(tmp_path / "seeds", tmp_path / "extracted")
+    assert result.returncode != 0
+    assert "lacks the nets xopen_xota_miller_p" in result.stderr
+
+
+@pytest.mark.parametrize("text, phrase", [
+    (None, "wakeamp.spice is missing"),
+    ("* wakeamp, cut short\n.subckt wakeamp vdd vss en inp inn outp outn\n", "no subcircuit"),
+])
+def test_macro_seed_fails_without_a_readable_macro(tmp_path, text, phrase):
+    copy_extracted(tmp_path / "extracted")
+    if text is None:
+        (tmp_path / "extracted" / EXTRACTED_MACRO.name).unlink()
+    else:
+        (tmp_path / "extracted" / EXTRACTED_MACRO.name).write_text(text)
     result = run_make_guess(tmp_path / "seeds", tmp_path / "extracted")
     assert result.returncode != 0
     assert phrase in result.stderr
