@@ -583,6 +583,142 @@ starts it on the ramp all the same (same kind of run). The row gives
 layout fault ``mirror_unit_on_wrong_output`` draws the second ib_ea unit's
 drain to the ib_ota bus, and LVS reports xmp_ea at 4 um and xmp_ota at 20 um.
 
+Layout of the macro
+-------------------
+
+``make layout`` runs ``layout/wakeamp.tcl`` in Magic last. It reads the three
+built blocks from their GDS, places them, draws R1 and R2, the wiring between
+the blocks, the supply grid and the pins, and writes
+``build/gds/wakeamp.gds`` and the LEF abstract ``build/lef/wakeamp.lef``.
+Every port of a block is a Metal3 bus that runs free of other Metal3 to both
+edges of the block, so the top level takes a port out by running its bus on
+Metal3 to a vertical line beside the block. The script claims each wire it
+paints and stops on a wire of another net that comes within 0.3 um on the same
+layer, because Magic would join the two silently. No tool routes a wire.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Lower left corner
+     - Size
+   * - wa_core
+     - (5.0, 12.0) um
+     - 492.3 by 445.6 um
+   * - channel between core and OTA
+     - (500.3, 12.0) um
+     - 30 um wide, nine vertical Metal4 lines
+   * - wa_ota
+     - (530.3, 18.0) um
+     - 524.1 by 331.2 um
+   * - feedback network, above the OTA's left half
+     - (543.9, 351.8) um
+     - 172.5 by 152 um
+   * - wa_bias, above the OTA's right half
+     - (749.4, 377.6) um
+     - 268.8 by 82.8 um
+   * - whole macro
+     - (0, 0)
+     - 1074.4 by 516.0 um
+
+The core sits at the left, with the loop inputs on the left edge at the height
+of its inp and inn buses, just above the pair. The OTA sits at the right, with
+the outputs on the right edge, opposite the inputs. The channel carries cp,
+cn, ib_ea, ib_ota, enable, disable, vdd, vss and the core's ea_out and pgate,
+which the top level joins. The OTA is placed so that its own channel of buses
+lies below the core's buses, and the bias cell so that its buses lie above
+them, so that no two stubs that enter the channel share a Metal3 track. en
+leaves the bias cell at its left end and runs up to the top edge. The input
+stubs are equal in length, and so are the output stubs and the Metal4 lines
+beyond the OTA that join each output to its sense input.
+
+The feedback network stands above the OTA's left half. Each R2 is a chain of
+14 rsil bars of 2/137.7 um, and each R1 one bar of 2/142.3 um. The 28 R2 bars
+alternate in ABBA order about the two R1 bars in the middle, with a dummy bar
+tied to vss at each end, so that both sides share one centroid. Each chain's
+inner end meets its R1 on a summing line along the bottom, which runs right to
+a column of the OTA that holds no Metal4 and drops straight onto the OTA's
+inn or inp bus. The outer R2 ends drop onto outp and outn the same way, and
+R1's outer ends run over the top to the channel. The schematic keeps each R2
+as one 1944.5 um bar. Each joint of the chain adds the bar's two end terms,
+2 x 4.5 ohm um over the bar's width at 7 ohm per square, or 1.286 um of bar, so
+the 14 segments are each 1/14 of the bar less 13 such joints. The chain then
+has the bar's resistance, 6,743.5 ohm against 6,742.9 ohm (ngspice operating
+point of the kit's rsil at the typical corner, one bar against the chain), and
+LVS merges it to 1,927.8 um, 0.86% under the bar's length and within LVS's 1%.
+
+The supply grid is a set of TopMetal2 stripes that run from the bottom edge to
+the top edge, where each stripe's ends are pins, and TopMetal1 bars along both
+edges that join the stripes of each net.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stripe
+     - Net
+     - Tied down to
+   * - four 10 um stripes over slots 2, 6, 11 and 15 of the array
+     - vss
+     - a Metal5 mesh of 16 rows, 4 um wide at a 20 um pitch, which meets the
+       core's Metal4 straps over every slot
+   * - 6 um stripe over the core's resistor block
+     - vdd
+     - the core's vdd bus, beside RL's drops, which carry the pair's current
+   * - two 4 um stripes over the channel
+     - vss, vdd
+     - the channel's supply lines, every 60 um
+   * - two 4 um stripes over the middle of the OTA
+     - vss, vdd
+     - the OTA's vss and vdd buses, in gaps of their Metal4 and clear of the
+       Miller capacitors
+   * - two 4 um stripes beyond the output lines
+     - vss, vdd
+     - the right ends of the OTA's vss and vdd buses
+
+The core's vss bus, into which RE returns QB's current, is strapped on Metal4
+to the array's upper bar at every slot in the core's own layout. The
+resistance of the vss grid and its effect on the gain are given below.
+
+en reaches only the two small gates of the EN buffer, 0.195 um2 in all, which
+the bias cell joins to its en bus on Metal4. Its first route, a Metal4 line
+from the bias cell's right end to the top edge, failed the kit's antenna rule
+Ant.b at a ratio of 728 against 200. The route now leaves from the bias cell's
+left end on Metal3 and runs to the edge on Metal2, which charges no gate while
+it is etched, and ``make antenna`` finds no violation on the whole macro.
+
+The schematic of the top level carried estimated wire loads, 30 fF on each
+summing node and 50 fF on each output. They are gone, because the drawn top
+cell's schematic may hold only what is drawn, and LVS refuses an ideal
+capacitor. The macro's other rows (``signoff/wakeamp.toml``) still simulate
+the top level from its schematic with the three blocks extracted, so the drawn
+top level is simulated by gain_macro alone. Without the loads, ac at the
+typical corner gives 40.0002 dB and a response of 0.169493 dB, against
+0.169475 dB with them (``signoff sim signoff/wakeamp.toml ac --corner typical
+--samples 0``, extracted blocks).
+
+The whole macro's own configuration
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff/wakeamp_macro.toml`` lists only the top cell wakeamp, with its GDS
+and its LEF. Its LVS flattens the layout and takes the blocks' subcircuits
+from ``cells/wakeamp.spice``, which includes the blocks' files, and its one
+row gain_macro simulates the flat extracted macro. The bench
+``benches/macro_ac.sp`` is ac.sp with the drawn macro in place of the
+schematic top level, with the same dummy loop, calibration network and load.
+It holds the macro one level down, in a subcircuit of the bench, because the
+sign-off rewrites a name under a listed cell's instance as a path of the
+schematic (``xdut.x566.t`` became ``xdut.x566_t``), and the thermal nodes of
+the npn13G2 would then go unseeded. ``benches/guess_macro.spice`` seeds the
+schematic's nets by their flat names (``xopen_xcore_bias``) and the thermal
+node of every npn13G2 of the flat netlist. It leaves out the six joints of the
+replica base resistors, which LVS merges, so the flat netlist lacks them.
+Without the seed, the operating point took 9 minutes of gmin stepping at the
+typical corner.
+
+The planted layout fault ``summing_lines_crossed`` drops each summing line
+onto the other input of the OTA, so each side's R1 and R2 meet at the wrong
+input and the OTA's loop turns positive. LVS catches it.
+
 Spread of the gain
 ------------------
 
@@ -1836,16 +1972,19 @@ replica trial in "Spread of the gain" needed a 6 pF Miller capacitor to keep
 its margin. Either change needs the transistor rows run again before it
 lands.
 
-Halve the pair alone, for 2,408 emitters. The pair's second half buys only
-0.0015 nV/rtHz at the typical corner. Halving it leaves 1,592 emitters for
-the rest of the chip and frees 38,016 um2 of the core's array, for 0.19 mW at
-the typical corner (2.69 mW against the specification's 3.2 mW, and 3.63 mW at
-the fast corner, which no row bounds). QA and QB, which set 79%
-of the spread's variance, keep their size, so gain_mismatch keeps 0.18 dB of
-margin. Halving QA and QB as well frees 564 more emitters at no power, but it
-takes the worst sample within 0.08 dB of the row, and a new draw would fail
-about one run in eight. Keep today's array only if the rest of the chip needs
-no more than 312 emitters.
+The macro keeps today's 3,688 emitters. Halving the pair would leave 1,592
+emitters for the rest of the chip at almost no cost in noise, but it is a
+change of the auto-bias loop, not of the array alone. PA and PB double and RE
+halves, the loop's compensation must be redone (the doubled replica trial
+needed a 6 pF Miller capacitor), the pair's VBE rises by 14 mV at the slow
+corner out of the QA branch's 0.21 V of headroom, and the macro draws 0.19 mW
+more at the typical corner. It would not shrink the macro either. The macro's
+height is set by the OTA with the feedback network above it, which stand
+516 um high against the core's 446 um (see "Layout of the macro" above), so a
+core 88 um lower leaves the outline as it is. Halving QA and QB as well frees
+564 more emitters at no power, but takes the worst sample within 0.08 dB of
+gain_mismatch. Halve the pair, with the loop redone, when the rest of the chip
+needs more than 312 emitters.
 
 Known weaknesses
 ----------------

@@ -493,3 +493,54 @@ records made after wa_ota and wa_bias were drawn still said that those blocks
 were schematic. Each collector now reads, from every run's cells file, which
 netlist of each block it simulated, names that in the header, and fails when
 a block's netlist is not named or the runs differ.
+
+
+Two blocks' device cells shared a name
+--------------------------------------
+
+Magic's device generator named a MOS cell of wa_core and a different MOS cell
+of wa_bias alike (sg13_lv_nmos_GCKRKS and sg13_lv_pmos_HUBFMS), and reading
+both blocks into one library for the top level kept only one of each, with no
+warning (seen by comparing the cells of the two GDS files with KLayout). Every
+generated cell now carries its block's name at the end.
+
+A dummy bar of the feedback network floated
+-------------------------------------------
+
+The first macro's operating point at the fast corner failed gmin and source
+stepping on a singular matrix at the network's left dummy. Its pads were tied
+to each other over the bar and to a vss line along the top, but the channel's
+vss line stopped 36 um below that line, so both dummies floated (read from the
+flat extracted netlist, where each dummy had both ends on a net of its own).
+The channel's vss line now runs up to the dummies' line. The seeded operating
+point then converged at the fast corner on its own.
+
+The macro's thermal seeds were renamed
+--------------------------------------
+
+With the drawn macro as the bench's top-level instance xdut, the sign-off
+rewrote each thermal seed ``xdut.x566.t`` as ``xdut.x566_t``, a path of the
+schematic, so ngspice ignored all 484 of them, and the operating point at the
+fast corner fell back to a pseudo-transient one after 15 minutes. The bench
+now holds the macro one level down, where the names pass unchanged.
+
+en failed the antenna rules
+---------------------------
+
+``make antenna`` found Ant.b violations on en from Metal4 up, at the two gates
+of the EN buffer in wa_bias. Three attempts:
+
+1. A Metal4 line from the bias cell's right end to the top edge gave a
+   cumulative ratio of 728 against the rule's 200.
+2. A dantenna diode of 0.78 by 0.78 um on en, drawn at the top level and added
+   to the top level's schematic, cleared the rule. The seeding transient then
+   stopped at the EN edge with a time step too small at the diode's internal
+   node at the fast corner, and the operating point failed. The diode was
+   removed.
+3. A 0.2 um Metal4 line from the bias cell's left end, with the bias cell
+   raised to shorten it, gave 206.8.
+
+The route now leaves the bias cell on Metal3 and runs to the edge on Metal2.
+The bias cell joins the gates to its en bus on Metal4, so the route below
+Metal4 charges no gate while it is etched, and the rule passes with no
+violation.
