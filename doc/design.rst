@@ -1648,6 +1648,193 @@ curves: ``make record-noise`` and ``make record-wake-cycles`` draw
 ``doc/plots/hd3.png`` from the model's and the transistors' HD3 records with
 ``doc/plots/plot_hd3.py``.
 
+Resistance of the vss grid
+--------------------------
+
+The sign-off extracts capacitance only, so no bench sees the resistance of the
+wiring. In the core that resistance matters in three places. The vss grid of
+the array returns the pair's emitter current together with QA's, and the pair
+copies QA's current at equal VBE, so every 0.1 mV between QA's mean emitter
+potential and the pair's moves the pair's current by 0.32% at 85 C. QB's
+current returns through RE to vss, and the replica loop holds delta-VBE at
+I RE, so any offset between RE's vss end and QA's emitters adds to delta-VBE.
+The collectors reach RL and R1 through the Metal1 row lines, the Metal2 gap
+lines and the cp and cn buses, and the pair's current divides between RL and
+R1.
+
+You compute the figures below with ``python3 layout/vss_grid.py
+build/gds/wakeamp.gds`` after ``make layout``. They are computed from the drawn
+geometry of the whole macro, not simulated. The script traces vss, cp, cn and
+emitter_wide through the GDS from Metal1 to TopMetal2, splits each wire where
+it meets a via array or another wire, and counts the cuts of each via array as
+Magic drew them. A stretch of wire counts its squares at the layer's sheet
+resistance, and a via array counts the resistance of one cut over its number
+of cuts. Each device's current enters at its Metal2 emitter strip, shared by
+emitter count, and QB's current enters at RE's vss pad. The eight ends of the
+four TopMetal2 vss stripes over the array are the pins, held at 0 V. The vss
+net is cut at the core's outline, so the channel's vss line, which also meets
+the core's vss bus at its right end, and the currents of the other blocks are
+left out. Each figure is given with the typical and with the high-end values
+of the kit's Magic extraction rules, which hold Metal2 to Metal5 at 88 and 103
+mohm per square and via1 to via4 at 9 and 20 ohm per cut.
+
+The currents come from one run of the model bench at the fast corner on the
+extracted blocks, ``signoff sim signoff/wakeamp.toml model --corner fast
+--samples 0``. You give the script other currents with its options, for
+example ``--pair-ma`` and ``--replica-ua``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+     - Source in that run
+   * - Pair current, a side
+     - 0.9522 mA
+     - measured on the transistors across RL
+   * - QB's current through RE
+     - 97.55 uA
+     - v(emitter_wide) over RE
+   * - QA's current
+     - 95.22 uA
+     - the pair's current density over QA's 128 emitters
+   * - Delta-VBE
+     - 64.61 mV
+     - v(emitter_wide)
+   * - RL and R1
+     - 506.1 ohm
+     - the model's parameters
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at the fast corner
+     - Typical values
+     - High-end values
+   * - Drop from the emitters of pair side P to the pins
+     - 0.0518 mV
+     - 0.0776 mV
+   * - Drop from the emitters of pair side N
+     - 0.0520 mV
+     - 0.0779 mV
+   * - Drop from QA's emitters
+     - 0.0446 mV
+     - 0.0687 mV
+   * - Drop from RE's vss end
+     - 1.4393 mV
+     - 2.2046 mV
+   * - QA less the pair
+     - -0.0073 mV
+     - -0.0091 mV
+   * - RE's vss end less QA
+     - 1.3948 mV
+     - 2.1360 mV
+   * - RE's vss end less the pair
+     - 1.3875 mV
+     - 2.1269 mV
+   * - Emitter path of each side to the pins, P and N
+     - 0.026 ohm
+     - 0.039 ohm
+   * - Emitter path of each side against the other
+     - 0.0016 ohm
+     - 0.0031 ohm
+   * - Collector path to RL, P and N
+     - 22.4 and 22.3 ohm
+     - 31.9 and 31.8 ohm
+   * - Collector path to R1, P and N
+     - 60.9 and 61.6 ohm
+     - 89.6 and 90.4 ohm
+   * - QB's emitters to RE on emitter_wide
+     - 30.3 ohm
+     - 47.7 ohm
+
+Each gain change below takes one effect alone, against the gain that the
+sign-off simulates. The pair current follows the difference between QA and the
+pair. An offset of RE's vss end above QA's emitters takes that much of
+delta-VBE away from RE, and so does QB's current times its emitter wiring, so
+both lower the replica's current and with it the pair's. The emitter path
+of one side against the other degenerates the pair's gm. The collector paths
+move the division of the pair's current between RL and R1, which the script
+solves with RL and R1 in place, because wiring on RL's side raises the gain
+and wiring on R1's side lowers it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gain change at the fast corner
+     - Typical values
+     - High-end values
+   * - Pair current, from QA less the pair
+     - -0.0021 dB
+     - -0.0026 dB
+   * - Delta-VBE, from RE's vss end
+     - -0.190 dB
+     - -0.292 dB
+   * - Delta-VBE, from QB's emitter wiring
+     - -0.406 dB
+     - -0.649 dB
+   * - Degeneration, from the emitter paths
+     - -0.0004 dB
+     - -0.0008 dB
+   * - Collector paths, P and N
+     - -0.312 and -0.318 dB
+     - -0.455 and -0.463 dB
+
+The array's own grid holds well within 0.1 mV. QA sits 7 uV below the pair,
+and the two sides of the pair differ by 0.2 uV. P and N rows share the same
+Metal4 straps, so the differential emitter path is only 1.6 mohm a side.
+
+RE's vss end sits 1.39 mV above QA's emitters, far beyond 0.1 mV, and almost
+all of it lies on the way from RE's pad to the array. The split below reads
+the same solution, with the typical values, at the nodes along that way,
+which the script does not print.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stretch of RE's return
+     - Drop
+   * - Five via1 cuts in RE's pad, inside the rsil cell
+     - 0.18 mV
+   * - Metal2 stub to the vss lane, with its 9 via2 and 9 via3 cuts
+     - 0.28 mV
+   * - Metal4 vss lane, 1.2 um wide and 103 um long, down to the vss bus
+     - 0.74 mV
+   * - 9 via3 cuts at the lane's foot and 12 um of the vss bus
+     - 0.16 mV
+   * - The bus strap over slot 0 down to the upper Metal4 bar
+     - 0.02 mV
+   * - The upper bar above QA's emitters
+     - 0.02 mV
+
+No change to the Metal5 rows, the stripes or the array's vias brings RE's end
+within 0.1 mV, because RE's own five via1 cuts drop 0.18 mV. The following
+change does. It was computed on a copy of the layout scripts, built with
+``make layout`` and run through the same script, and it is not drawn in the
+macro. In the core's GDS coordinates, a Metal1 plate from x = 7.6 to 10.7 um
+and y = 396.72 to 406.68 um joins the left heads of RE and its two dummies
+with 120 via1 cuts. A Metal2 plate from x = -1.5 to 10.45 um and y = 396.9 to
+406.5 um joins it to the vss lane and the three vss stubs, and via2, via3,
+via4 and TopVia1 arrays over it (465, 465, 456 and 154 cuts) lift it to a
+TopMetal1 plate. A fifth TopMetal2 vss stripe, 10 um wide and centred at
+x = 4.5 um in the core, takes the plate through 16 TopVia2 cuts and joins
+every Metal5 mesh row as the other stripes do. RE's vss end then sits 0.013
+mV above QA (0.025 mV with the high-end values), QA sits 0.012 mV below the
+pair, and the drops of the pair and of QA fall by 0.007 and 0.011 mV. The same stripe and
+stack without the Metal1 plate leave RE's end 0.22 mV above QA (0.44 mV).
+
+Two paths outside the vss grid move the gain more than the grid does. QB's
+emitters reach RE through 30.3 ohm of emitter_wide wiring, most of it in the
+0.6 um Metal4 lane down to RE's emitter pad and in the two 1 um Metal2 lines
+that carry the lower QB rows' current up to their bus. Together with RE's vss
+end it adds 44.6 ohm to RE's 662 ohm, and the gain falls by 0.60 dB. The
+collector paths add 22 ohm on RL's side and 61 ohm on R1's side, which
+includes the channel's cp and cn lines and the Metal3 lines to R1's pads, so
+the gain falls by a further 0.31 dB. Both collectors lose nearly the same, so
+the paths change the gain but not the balance of the two sides. With the
+typical values the five effects together put the gain 0.91 dB below the
+sign-off's figure, and 1.40 dB below it with the high-end values.
+
 Emitter count
 -------------
 
