@@ -173,11 +173,12 @@ antenna: build/gds/wakeamp.gds
 		status=$$?; cat $(ANTENNA_DIR).log; \
 		[ $$status -eq 0 ] && grep -q "No DRC violations detected" $(ANTENNA_DIR).log && ! grep -q "Violated rules" $(ANTENNA_DIR).log
 
-# Plot the layout of each drawn cell
+# Plot the layout of each drawn cell, and of the whole macro with its pins named
 layout-plot: layout
 	for cell in core ota bias; do \
 		klayout -b -r doc/plots/make_layout_plot.py -rd gds=build/gds/wa_$$cell.gds -rd png=doc/plots/layout_$$cell.png || exit 1; \
 	done
+	klayout -b -r doc/plots/make_layout_plot.py -rd gds=build/gds/wakeamp.gds -rd png=doc/plots/layout_macro.png -rd pins=1
 
 clean:
 	rm -rf build spec

@@ -18,7 +18,8 @@ Every figure below names the run that made it and says whether it comes from
 the model, the schematic or the extracted layout. "Extracted" means that
 wa_core, wa_ota and wa_bias are all simulated from their extracted layouts
 (capacitance only), with R1, R2 and the wiring between the blocks from the
-top level's schematic, because the top level is not drawn yet.
+top level's schematic. The gain of the whole macro extracted flat, top level
+included, is given apart.
 
 Block diagram
 -------------
@@ -339,10 +340,73 @@ common mode when EN rises.
 Layout
 ------
 
-Each block is drawn in Magic from the kit's device generators, and the kit's
-DRC deck and LVS pass on each one (``.ci/run``). The top level, with R1, R2,
-the straps between the blocks, the supply grid and the pins, is not drawn yet,
-so the macro's own outline and pins are still to come.
+The macro is one hard block of 1,074.4 by 516.0 um (554,390 um2, the sign-off's
+wakeamp.area_um2 in ``.ci/run``). ``make layout`` builds its GDS,
+``build/gds/wakeamp.gds``, and ``make`` writes its LEF abstract,
+``build/lef/wakeamp.lef``, beside it. Neither is committed. The core sits at
+the left with the loop inputs on the left edge, the OTA at the right with the
+outputs on the right edge, and the feedback network and the bias cell above
+the OTA. The kit's DRC deck finds no error in the whole macro, its LVS
+matches the schematic, and the kit's antenna rules find no violation
+(``.ci/run``).
+
+.. image:: plots/layout_macro.png
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Edge
+     - Layer
+     - Position
+   * - inp
+     - left
+     - Metal3
+     - y = 325.0 to 326.6 um
+   * - inn
+     - left
+     - Metal3
+     - y = 328.0 to 329.6 um
+   * - outp
+     - right
+     - Metal3
+     - y = 285.2 to 286.2 um
+   * - outn
+     - right
+     - Metal3
+     - y = 283.6 to 284.6 um
+   * - en
+     - top
+     - Metal2
+     - x = 747.14 to 747.74 um
+   * - vss
+     - top and bottom
+     - TopMetal2
+     - stripes at x = VSS_STRIPES um
+   * - vdd
+     - top and bottom
+     - TopMetal2
+     - stripes at x = VDD_STRIPES um
+
+Positions are from the lower left corner of the macro, and each supply stripe
+runs the full height of the macro, so it is a pin at both edges.
+
+To place the macro:
+
+- Connect vdd and vss to the chip's grid at the stripes' ends, at both edges
+  where you can. TopMetal1 bars inside each edge join the stripes of each net,
+  but they are narrow. The macro holds no decoupling capacitor. Every row is
+  met with the supply fed through 0.5 ohm, so place the chip's decoupling close
+  to the stripes' ends.
+- The LEF obstructs every layer over the whole macro but the pins, so nothing
+  of the chip runs over the input pair, the replicas or the base network.
+- Run the loop's two routes from its pads to inp and inn side by side, of equal
+  length and away from any switching line, because they carry nanovolts. The
+  loop connects straight across inp and inn, with no coupling capacitor and
+  nothing to ground. The pads and their protection are outside the macro.
+- en reaches 0.195 um2 of gate inside the macro (the LEF's ANTENNAGATEAREA),
+  so your route to it needs its own antenna check.
+- Keep the two output routes to the modulator matched as well.
 
 .. list-table::
    :header-rows: 1
@@ -351,14 +415,17 @@ so the macro's own outline and pins are still to come.
      - Area
      - Extracted wiring
    * - wa_core
-     - 280,194 um2
-     - 7,892 fF
+     - 219,247 um2
+     - 7,692 fF
    * - wa_ota
      - 173,529 um2
      - 7,761 fF
    * - wa_bias
      - 22,270 um2
      - 377 fF
+   * - wakeamp, the whole macro extracted flat
+     - 554,390 um2
+     - MACRO_WIRING fF
 
 wa_core holds the pair and the replicas in one common-centroid array. It
 holds 3,688 npn13G2 emitters, which leaves 312 of the 4,000 per chip that the
