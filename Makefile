@@ -4,7 +4,7 @@ CONFIG = signoff/wakeamp.toml
 BENCH = wake
 CORNER = typical
 
-.PHONY: all sim signoff test extract crossings layout layout-plot antenna clean
+.PHONY: all sim signoff test extract crossings layout layout-plot antenna vss-grid clean
 
 all: test signoff
 
@@ -172,6 +172,12 @@ antenna: build/gds/wakeamp.gds
 		--topcell=wakeamp --run_dir=$(ANTENNA_DIR) --antenna_only --mp=1 > $(ANTENNA_DIR).log 2>&1; \
 		status=$$?; cat $(ANTENNA_DIR).log; \
 		[ $$status -eq 0 ] && grep -q "No DRC violations detected" $(ANTENNA_DIR).log && ! grep -q "Violated rules" $(ANTENNA_DIR).log
+
+# Compute the resistance of the core's vss grid, collector and emitter paths from the built macro
+# The sign-off extracts capacitance only, so this calculation is what holds the wiring's
+# effect on the gain, and the script fails when a figure exceeds its bound.
+vss-grid: build/gds/wakeamp.gds
+	python3 layout/vss_grid.py build/gds/wakeamp.gds
 
 # Plot the layout of each drawn cell, and of the whole macro with its pins named
 layout-plot: layout
