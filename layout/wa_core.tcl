@@ -290,6 +290,49 @@ for {set slot 0} {$slot < $slots} {incr slot} {
     }
 }
 
+# Collect QB's emitters on Metal4 columns in the gaps between its slots
+# Each column straps every QB row, hops the upper vss bar on Metal3 and rises to a Metal5 header
+# above the array, so that QB's current reaches RE without the thin gap lines. The columns stay
+# 10 um wide, below the kit's wide-metal spacing, and the header keeps 0.7 um above the bar,
+# over which the macro lays its top Metal5 mesh row.
+puts "drawing QB's emitter columns"
+set column_gaps {4 5 6 7 8 9 10 11 12}
+set replica_rows {}
+for {set row 0} {$row < $rows} {incr row} {
+    if {$row <= $mixed_rows || $row >= $rows - 1 - $mixed_rows} {
+        lappend replica_rows $row
+    }
+}
+set top_strap [expr {[row_origin [expr {$rows - 1}]] - 0.785}]
+set header_top [expr {$array_height + 1.4}]
+set hop_top [expr {$bus_y(vss) - 0.3}]
+set header5_bottom [expr {$array_height + 9.7}]
+set header5_top [expr {$bus_y(bias) - 0.6}]
+set header_left [expr {[slot_left [lindex $column_gaps 0]] + 20.0}]
+set header_right [expr {[slot_left [lindex $column_gaps end]] + 30.0}]
+paint_box metal3 $header_left $top_strap $header_right $header_top
+paint_box metal5 $header_left $header5_bottom $header_right $header5_top
+foreach gap $column_gaps {
+    set x1 [expr {[slot_left $gap] + 20.0}]
+    set x2 [expr {$x1 + 10.0}]
+
+    # Strap the QB rows below the header
+    paint_box metal4 $x1 [expr {[row_origin 0] - 1.0}] $x2 [expr {$array_height + 4.7}]
+    foreach row $replica_rows {
+        set y [row_origin $row]
+        if {$y - 0.6 < $top_strap} {
+            paint_vias via3 [expr {$x1 + 0.1}] [expr {$y - 0.6}] [expr {$x2 - 0.1}] [expr {$y + 0.6}]
+        }
+    }
+    paint_vias via3 [expr {$x1 + 0.1}] [expr {$top_strap + 0.15}] [expr {$x2 - 0.1}] [expr {$array_height + 4.5}]
+
+    # Hop the upper bar and rise to the Metal5 header
+    paint_box metal3 $x1 $header_top $x2 $hop_top
+    paint_box metal4 $x1 [expr {$array_height + 9.3}] $x2 $header5_top
+    paint_vias via3 [expr {$x1 + 0.1}] [expr {$array_height + 9.4}] [expr {$x2 - 0.1}] [expr {$hop_top - 0.1}]
+    paint_vias via4 [expr {$x1 + 0.1}] [expr {$hop_top + 0.2}] [expr {$x2 - 0.1}] [expr {$header5_top - 0.1}]
+}
+
 # Place a resistor bar standing up with its lower pad at y and return its pad centres
 proc resistor {cell x y length kind} {
     set pad [expr {$kind eq "rppd" ? 0.24 : 0.2}]
@@ -386,8 +429,10 @@ set lanes_right [set_lanes right [expr {$right_end + 1.2}] {emitter_wide 0.6 bia
 # Stack Rb, RL and RE from the bottom
 set y [expr {$tier_base + 1.2}]
 set y [bar_rows $resistor_left $y 143.1 1.0 3.0 {{inp bias} {inn bias}}]
-set y [bar_rows $resistor_left [expr {$y + 5.5}] 142.3 2.0 4.0 {{cp vdd} {cn vdd}}]
-set y [bar_rows $resistor_left [expr {$y + 6.0}] 186.7 2.0 4.0 {{vss emitter_wide}}]
+set rl_y [expr {$y + 9.5}]
+set y [bar_rows $resistor_left [expr {$rl_y - 4.0}] 142.3 2.0 4.0 {{cp vdd} {cn vdd}}]
+set re_y [expr {$y + 10.0}]
+set y [bar_rows $resistor_left [expr {$re_y - 4.0}] 186.7 2.0 4.0 {{vss emitter_wide}}]
 
 # Interleave the replica base resistors above them, A for QA and B for QB
 set y [expr {$y + 5.25}]
@@ -436,6 +481,103 @@ foreach pads [list $a_pads $b_pads] start {bias bias} end {base_unit base_wide} 
     }
 }
 drop_lanes
+
+# Join RE's vss head to its dummies' heads and stack it up to TopMetal1
+# RE returns QB's current here, and its own five via1 cuts alone would lift its end 0.18 mV
+# above QA's emitters. The macro ties the TopMetal1 plate to a vss stripe above it.
+set head_left [expr {$lane_x(left,vss) - $lane_width(left,vss) / 2.0}]
+set head_right [expr {$resistor_left - 0.15}]
+set head_bottom [expr {$re_y - 4.8}]
+set head_top [expr {$re_y + 4.8}]
+paint_box metal1 $head_left [expr {$re_y - 4.98}] [expr {$resistor_left + 0.105}] [expr {$re_y + 4.98}]
+paint_box metal2 $head_left $head_bottom [expr {$resistor_left + 0.145}] $head_top
+foreach layer {metal3 metal4 metal5 metal6} {
+    paint_box $layer $head_left $head_bottom $head_right $head_top
+}
+paint_vias via1 [expr {$head_left + 0.1}] [expr {$head_bottom + 0.1}] [expr {$resistor_left - 0.4}] [expr {$head_top - 0.1}]
+paint_vias {via2 via3 via4} [expr {$head_left + 0.1}] [expr {$head_bottom + 0.1}] [expr {$head_right - 0.1}] [expr {$head_top - 0.1}]
+paint_vias via5 [expr {$head_left + 0.4}] [expr {$head_bottom + 0.4}] [expr {$head_right - 0.4}] [expr {$head_top - 0.4}]
+
+# Open RE's emitter end into a band that passes under the lanes
+# Beyond the lanes the band stacks up to Metal5, which returns over them to QB's trunk. Each via
+# array stays compact at the end of the band where the current enters it.
+set band_bottom [expr {$re_y - 2.8}]
+set band_top [expr {$re_y + 2.8}]
+set band_right [expr {$lanes_right + 6.3}]
+set beyond [expr {$lanes_right + 0.7}]
+set trunk_right [expr {$lane_x(right,emitter_wide) + $lane_width(right,emitter_wide) / 2.0}]
+set trunk_left [expr {$trunk_right - 29.5}]
+foreach layer {metal1 metal2 metal3} {
+    paint_box $layer [expr {$right_end - 0.1}] $band_bottom $band_right $band_top
+}
+paint_box metal4 [expr {$right_end - 0.1}] [expr {$re_y - 5.5}] $trunk_right $band_top
+paint_box metal4 $beyond [expr {$re_y - 18.7}] $band_right $band_top
+paint_box metal5 [expr {$right_end - 0.1}] [expr {$re_y - 18.7}] $band_right $band_top
+paint_vias {via1 via2} [expr {$right_end + 0.35}] [expr {$band_bottom + 0.1}] [expr {$trunk_right + 1.5}] [expr {$band_top - 0.1}]
+paint_vias via3 [expr {$right_end + 0.35}] [expr {$band_bottom + 0.1}] [expr {$trunk_right - 0.1}] [expr {$band_top - 0.1}]
+paint_vias {via1 via2 via3} [expr {$beyond + 0.1}] [expr {$band_bottom + 0.1}] [expr {$band_right - 0.1}] [expr {$band_top - 0.1}]
+paint_vias via4 [expr {$beyond + 0.1}] [expr {$re_y - 18.6}] [expr {$band_right - 0.1}] [expr {$band_bottom - 0.3}]
+
+# Run QB's trunk from the Metal5 header up to RE's emitter end, on Metal4 and Metal5
+# The trunk stays under 30 um wide, beyond which the kit requires slits.
+paint_box metal5 $trunk_left $header5_bottom $trunk_right [expr {$re_y - 5.5}]
+paint_box metal4 $trunk_left [expr {$bus_y(vss) + 2.1}] $trunk_right [expr {$re_y - 5.5}]
+paint_vias via3 [expr {$trunk_left + 0.1}] [expr {$bus_y(emitter_wide) + 0.1}] [expr {$trunk_right - 0.1}] [expr {$bus_y(emitter_wide) + $bus_width - 0.1}]
+paint_vias via4 [expr {$trunk_left + 0.1}] [expr {$bus_y(vss) + 2.2}] [expr {$trunk_right - 0.1}] [expr {$bus_y(emitter_wide) - 0.3}]
+paint_vias via4 [expr {$trunk_left + 0.1}] [expr {$bus_y(emitter_wide) + $bus_width + 0.3}] [expr {$trunk_right - 0.1}] [expr {$re_y - 5.6}]
+
+# Bring RL's collector ends down to their buses on Metal5
+# The thin lanes and their few cuts alone would leave RL's side of the collector paths heavier
+# than R1's side, which the macro brings down on TopMetal1. Each end opens into a plate left of
+# its pad that stacks up to a Metal5 strip, and the strip lands on its bus just right of the
+# lanes. cp's strip runs on the right, so cn's foot bridges over it on TopMetal1.
+set strip_left $head_left
+set strip_right [expr {$resistor_left - 0.2}]
+set pad_left [expr {$lane_x(left,cn) + $lane_width(left,cn) / 2.0 + 0.3}]
+set parting [expr {$pad_left + 0.25}]
+set foot_left [expr {$lane_x(left,inn) + $lane_width(left,inn) / 2.0 + 0.3}]
+set foot_right [expr {$foot_left + 33.2}]
+set plate_y(cp) [list [expr {$rl_y - 2.75}] [expr {$rl_y + 1.75}]]
+set plate_y(cn) [list [expr {$rl_y + 2.05}] [expr {$rl_y + 6.75}]]
+foreach net {cp cn} {
+    lassign $plate_y($net) y1 y2
+    set lane_left [expr {$lane_x(left,$net) - $lane_width(left,$net) / 2.0}]
+    set lane_right [expr {$lane_x(left,$net) + $lane_width(left,$net) / 2.0}]
+
+    # Open the end into a plate and stack it up to Metal5
+    paint_box metal1 $pad_left $y1 [expr {$resistor_left + 0.105}] $y2
+    paint_box metal2 $lane_left $y1 [expr {$resistor_left + 0.145}] $y2
+    paint_box metal3 $lane_left $y1 [expr {$strip_right + 0.05}] $y2
+    paint_box metal4 $pad_left $y1 $strip_right $y2
+    paint_vias via1 [expr {$pad_left + 0.1}] [expr {$y1 + 0.1}] [expr {$resistor_left - 0.4}] [expr {$y2 - 0.1}]
+    paint_vias via2 [expr {$lane_left + 0.1}] [expr {$y1 + 0.1}] [expr {$strip_right - 0.1}] [expr {$y2 - 0.1}]
+    paint_vias via3 [expr {$lane_left + 0.1}] [expr {$y1 + 0.1}] [expr {$lane_right - 0.1}] [expr {$y2 - 0.1}]
+    paint_vias via3 [expr {$pad_left + 0.1}] [expr {$y1 + 0.1}] [expr {$strip_right - 0.1}] [expr {$y2 - 0.1}]
+    paint_vias via4 [expr {$parting + 0.25}] [expr {$y1 + 0.1}] [expr {$strip_right - 0.1}] [expr {$y2 - 0.1}]
+
+    # Land a Metal4 foot on the bus right of the lanes
+    set foot_y($net) [list [expr {$bus_y($net) - 1.2}] [expr {$bus_y($net) + 2.8}]]
+    lassign $foot_y($net) y1 y2
+    paint_box metal4 $foot_left $y1 $foot_right $y2
+    paint_vias via3 [expr {$foot_left + 0.1}] [expr {$bus_y($net) + 0.1}] [expr {$foot_right - 0.1}] [expr {$bus_y($net) + $bus_width - 0.1}]
+}
+
+# Run cp's strip on the right, from its foot up to its plate
+lassign $foot_y(cp) y1 y2
+paint_box metal5 [expr {$parting + 0.15}] $y1 $foot_right $y2
+paint_box metal5 [expr {$parting + 0.15}] $y1 $strip_right [lindex $plate_y(cp) 1]
+paint_vias via4 [expr {$foot_left + 0.1}] [expr {$y1 + 0.1}] [expr {$foot_right - 0.1}] [expr {$y2 - 0.1}]
+
+# Run cn's strip on the left, from a landing above cp's plate down to a bridge over cp's strip
+set landing_top [expr {$head_bottom - 1.7}]
+lassign $foot_y(cn) y1 y2
+paint_box metal5 $strip_left [lindex $plate_y(cn) 0] $strip_right $landing_top
+paint_box metal5 $strip_left $y1 [expr {$parting - 0.15}] $landing_top
+paint_box metal5 [expr {$strip_right + 0.3}] $y1 $foot_right $y2
+paint_box metal6 $strip_left $y1 $foot_right $y2
+paint_vias via4 [expr {$strip_right + 0.4}] [expr {$y1 + 0.1}] [expr {$foot_right - 0.1}] [expr {$y2 - 0.1}]
+paint_vias via5 [expr {$strip_left + 0.4}] [expr {$y1 + 0.4}] [expr {$parting - 0.55}] [expr {$y2 - 0.4}]
+paint_vias via5 [expr {$strip_right + 0.7}] [expr {$y1 + 0.4}] [expr {$foot_right - 0.4}] [expr {$y2 - 0.4}]
 
 # Find a source or drain strip of the kit generator's MOS, gate contacts on top only
 proc strip_x {center_x l nf i} {

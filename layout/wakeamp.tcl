@@ -119,10 +119,10 @@ proc line {net x y1 y2 {width 1.0}} {
 }
 
 # Stack vias from Metal4 up to TopMetal2 on an area at least 3 um square
-proc stack_up {x1 y1 x2 y2} {
-    paint_box metal5 $x1 $y1 $x2 $y2
+proc stack_up {net x1 y1 x2 y2} {
+    wire metal5 $net $x1 $y1 $x2 $y2
     paint_vias via4 [expr {$x1 + 0.3}] [expr {$y1 + 0.3}] [expr {$x2 - 0.3}] [expr {$y2 - 0.3}]
-    paint_box metal6 $x1 $y1 $x2 $y2
+    wire metal6 $net $x1 $y1 $x2 $y2
     paint_vias via5 [expr {$x1 + 0.5}] [expr {$y1 + 0.5}] [expr {$x2 - 0.5}] [expr {$y2 - 0.5}]
     paint_vias via6 [expr {$x1 + 0.5}] [expr {$y1 + 0.5}] [expr {$x2 - 0.5}] [expr {$y2 - 0.5}]
 }
@@ -262,16 +262,70 @@ foreach side {p n} port {outp outn} {
     paint_vias via3 [expr {$pad_x - 0.5}] [expr {$bus_bottom + 0.1}] [expr {$pad_x + 0.5}] [expr {$bus_top - 0.1}]
 }
 
-# Take R1's outer ends over the top and left to the channel
+# Leave room above R1 for its two lines and the TopMetal1 bars
 set input_top [expr {$network_y + $r1_length + 0.4}]
-foreach side {p n} net {cp cn} level {6.0 7.5} {
+set top_edge [expr {max($core_top + $margin, $input_top + 15.2, $bias_top + $margin)}]
+
+# Take R1's outer ends down the channel and into the core's collector buses
+# Each R1 top pad stacks up to a line on Metal3 to Metal5 above the network, which meets a
+# TopMetal1 line that runs down the channel. cn's line runs above cp's at the top and left of it
+# in the channel, so the two never cross. At the bottom each line turns into the core and taps
+# its bus between the last two slot straps, from x = 447.65 to 466.35 um in the core, where the
+# core has no Metal4 over its buses. There the pair's current splits about as far from the
+# collectors as RL's feet at the core's left end, so the wiring on the two sides stays equal.
+puts "drawing R1's lines"
+set r1_bottom [expr {$input_top + 0.5}]
+set r1_height 6.2
+set r1_width 6.0
+set r1_top [expr {$top_edge - 10.7}]
+set landing [expr {$input_top - 4.8}]
+set tap_left [expr {[lindex $core 0] + 447.65}]
+set tap_right [expr {[lindex $core 0] + 466.35}]
+set column(cn) [expr {$line_x(vdd) + $supply_width / 2.0 + 1.2}]
+set column(cp) [expr {$column(cn) + $r1_width + 1.7}]
+lassign [bus wa_core $core cp] - cp_y1 - cp_y2
+lassign [bus wa_core $core cn] - cn_y1 - cn_y2
+
+# Turn cn in above the channel's supply stacks, which stand level with its stub
+set tap_y(cp) [list [expr {$cp_y1 - 1.2}] [expr {$cp_y1 + 4.0}]]
+set turn_y(cp) [list [expr {$cp_y1 - 1.2}] [expr {$cp_y1 + 3.0}]]
+set tap_y(cn) [list [expr {$cn_y1 - 0.3}] [expr {$cn_y2 + 8.5}]]
+set turn_y(cn) [list [expr {$cn_y2 + 3.5}] [expr {$cn_y2 + 8.5}]]
+foreach side {p n} net {cp cn} level {0 1} {
     set pad_x [lindex [dict get $pads input_$side] 0 0]
-    set line_y [expr {$segment_top + $level}]
-    paint_box metal2 [expr {$pad_x - 0.3}] [expr {$input_top - 0.3}] [expr {$pad_x + 0.3}] [expr {$line_y + 0.3}]
-    paint_vias via2 [expr {$pad_x - 0.3}] [expr {$line_y - 0.3}] [expr {$pad_x + 0.3}] [expr {$line_y + 0.3}]
-    wire metal3 $net [expr {$line_x($net) - 0.5}] [expr {$line_y - 0.3}] [expr {$pad_x + 0.3}] [expr {$line_y + 0.3}]
-    paint_vias via3 [expr {$line_x($net) - 0.5}] [expr {$line_y - 0.2}] [expr {$line_x($net) + 0.5}] [expr {$line_y + 0.2}]
-    set line_end($net) [expr {$line_y + 0.3}]
+    set x1 $column($net)
+    set x2 [expr {$x1 + $r1_width}]
+    set y1 [expr {$r1_bottom + $level * ($r1_height + 0.3)}]
+    set y2 [expr {$y1 + $r1_height}]
+
+    # Stack the top pad up to its line
+    paint_box metal1 [expr {$pad_x - 0.93}] [expr {$input_top - 0.1}] [expr {$pad_x + 0.93}] $r1_bottom
+    paint_box metal2 [expr {$pad_x - 0.93}] [expr {$input_top - 0.15}] [expr {$pad_x + 0.93}] $r1_bottom
+    foreach layer {metal1 metal2 metal3 metal4 metal5} {
+        wire $layer $net [expr {$pad_x - 2.6}] $r1_bottom [expr {$pad_x + 2.6}] $y2
+    }
+    paint_vias {via1 via2} [expr {$pad_x - 2.5}] [expr {$r1_bottom + 0.1}] [expr {$pad_x + 2.5}] [expr {$y2 - 0.1}]
+    paint_vias {via3 via4} [expr {$pad_x - 2.5}] [expr {$y1 + 0.1}] [expr {$pad_x + 2.5}] [expr {$y2 - 0.1}]
+
+    # Run the line left to the channel and land it on the TopMetal1 line
+    foreach layer {metal3 metal4 metal5} {
+        wire $layer $net $x1 $y1 [expr {$pad_x + 2.6}] $y2
+    }
+    paint_vias {via3 via4} [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+    wire metal5 $net $x1 $landing $x2 $y2
+    paint_vias via5 [expr {$x1 + 0.4}] [expr {$landing + 0.4}] [expr {$x2 - 0.4}] [expr {$r1_top - 0.4}]
+
+    # Turn the TopMetal1 line into the core and tap the bus
+    lassign [bus wa_core $core $net] - stub_y1 - stub_y2
+    lassign $tap_y($net) tap_y1 tap_y2
+    lassign $turn_y($net) turn_y1 turn_y2
+    wire metal6 $net $x1 $turn_y1 $x2 $r1_top
+    wire metal6 $net $tap_left $turn_y1 $x2 $turn_y2
+    wire metal5 $net $tap_left $tap_y1 $tap_right $tap_y2
+    wire metal4 $net $tap_left $tap_y1 $tap_right $tap_y2
+    paint_vias via3 [expr {$tap_left + 0.1}] [expr {$stub_y1 + 0.1}] [expr {$tap_right - 0.1}] [expr {$stub_y2 - 0.1}]
+    paint_vias via4 [expr {$tap_left + 0.1}] [expr {$tap_y1 + 0.1}] [expr {$tap_right - 0.1}] [expr {$tap_y2 - 0.1}]
+    paint_vias via5 [expr {$tap_left + 0.4}] [expr {$turn_y1 + 0.4}] [expr {$tap_right - 0.4}] [expr {$turn_y2 - 0.4}]
 }
 
 # Run the blocks' ports out to the channel
@@ -326,7 +380,6 @@ foreach port {inp inn} {
 # The route reaches only the two small gates of the EN buffer, which the bias cell joins to
 # its en bus on Metal4. Below Metal4 the route therefore charges no gate while it is etched,
 # and it passes the kit's antenna rules without a diode, where a Metal4 line did not.
-set top_edge [expr {max($core_top, $line_end(cn), $bias_top) + $margin}]
 lassign [bus wa_bias $bias en] - en_y1 en_x2 en_y2
 set en_x [expr {[lindex $bias 0] + $bias_x1 - 2.0}]
 wire metal3 en [expr {$en_x - 0.4}] $en_y1 $en_x2 $en_y2
@@ -342,7 +395,7 @@ set bar_y(vss) {1.0 [expr {$top_edge - 9.0}]}
 set bar_y(vdd) {6.0 [expr {$top_edge - 4.0}]}
 foreach net {vss vdd} {
     foreach y [subst $bar_y($net)] {
-        paint_box metal6 0 $y $right [expr {$y + 3.0}]
+        wire metal6 $net 0 $y $right [expr {$y + 3.0}]
     }
 }
 
@@ -358,18 +411,18 @@ proc stripe {net x width} {
 }
 
 # Tie a block's supply bus up to the stripe above it, where the bus has no Metal4 over it
-proc tap_bus {extent x} {
+proc tap_bus {net extent x} {
     lassign $extent - y1 - y2
     set middle [expr {($y1 + $y2) / 2.0}]
     paint_vias via3 [expr {$x - 1.4}] [expr {$y1 + 0.1}] [expr {$x + 1.4}] [expr {$y2 - 0.1}]
-    stack_up [expr {$x - 1.5}] [expr {$middle - 1.5}] [expr {$x + 1.5}] [expr {$middle + 1.5}]
+    stack_up $net [expr {$x - 1.5}] [expr {$middle - 1.5}] [expr {$x + 1.5}] [expr {$middle + 1.5}]
 }
 
 # Tie the channel's supply lines to stripes above them
 foreach net {vss vdd} {
     set x $line_x($net)
     for {set y [expr {$line_low + 10.0}]} {$y < $line_high - 10.0} {set y [expr {$y + 60.0}]} {
-        stack_up [expr {$x - 1.5}] $y [expr {$x + 1.5}] [expr {$y + 3.0}]
+        stack_up $net [expr {$x - 1.5}] $y [expr {$x + 1.5}] [expr {$y + 3.0}]
     }
     stripe $net $x $supply_width
 }
@@ -385,7 +438,7 @@ for {set y -9.0} {$y <= $array_top - 4.0} {set y [expr {$y + 20.0}]} {
 lappend mesh_rows [expr {$array_top - 4.0}]
 foreach y $mesh_rows {
     set row_y [expr {$core_origin_y + $y}]
-    paint_box metal5 [expr {$core_origin_x + 4.0}] $row_y [expr {$core_origin_x + 27.0 * ($slots - 1) + 19.0}] [expr {$row_y + 4.0}]
+    wire metal5 vss [expr {$core_origin_x + 4.0}] $row_y [expr {$core_origin_x + 27.0 * ($slots - 1) + 19.0}] [expr {$row_y + 4.0}]
     for {set slot 0} {$slot < $slots} {incr slot} {
         set left [expr {$core_origin_x + 27.0 * $slot}]
         paint_vias via4 [expr {$left + 4.5}] [expr {$row_y + 0.5}] [expr {$left + 18.5}] [expr {$row_y + 3.5}]
@@ -396,24 +449,35 @@ foreach slot {2 6 11 15} {
     stripe vss $x $stripe_width
     foreach y $mesh_rows {
         set row_y [expr {$core_origin_y + $y}]
-        paint_box metal6 [expr {$x - 5.0}] $row_y [expr {$x + 5.0}] [expr {$row_y + 4.0}]
+        wire metal6 vss [expr {$x - 5.0}] $row_y [expr {$x + 5.0}] [expr {$row_y + 4.0}]
         paint_vias via5 [expr {$x - 4.5}] [expr {$row_y + 0.5}] [expr {$x + 4.5}] [expr {$row_y + 3.5}]
         paint_vias via6 [expr {$x - 4.5}] [expr {$row_y + 0.5}] [expr {$x + 4.5}] [expr {$row_y + 3.5}]
     }
 }
 
+# Return RE's vss end on a stripe of its own at the core's left edge
+# The core stacks the heads of RE and its dummies up to a TopMetal1 plate under this stripe, at
+# these corners in the core's coordinates. The stripe stays off the mesh, because ties to the mesh
+# rows at the array's edge would lower QA's emitters more than the pair's.
+set head_plate {-1.5 396.9 10.45 406.5}
+lassign $head_plate x1 y1 x2 y2
+set x [expr {$core_origin_x + 4.5}]
+stripe vss $x $stripe_width
+paint_vias via6 [expr {max($core_origin_x + $x1, $x - $stripe_width / 2.0)}] [expr {$core_origin_y + $y1}] \
+    [expr {min($core_origin_x + $x2, $x + $stripe_width / 2.0)}] [expr {$core_origin_y + $y2}]
+
 # Feed the core's vdd bus beside RL's drops, which carry the pair's current
 set x [expr {$core_origin_x + 211.8}]
-tap_bus [bus wa_core $core vdd] $x
+tap_bus vdd [bus wa_core $core vdd] $x
 stripe vdd $x 6.0
 
 # Feed the OTA's supply buses from stripes over the middle of the OTA, clear of its Miller capacitors
 lassign $ota ota_origin_x ota_origin_y
 set x [expr {$ota_origin_x - 70.7}]
-tap_bus [bus wa_ota $ota vss] $x
+tap_bus vss [bus wa_ota $ota vss] $x
 stripe vss $x $supply_width
 set x [expr {$ota_origin_x + 6.2}]
-tap_bus [bus wa_ota $ota vdd] $x
+tap_bus vdd [bus wa_ota $ota vdd] $x
 stripe vdd $x $supply_width
 
 # Feed the OTA's supply buses at their right ends too, from stripes beyond the output lines
@@ -422,7 +486,7 @@ foreach net {vss vdd} offset {9.0 16.0} {
     set extent [bus wa_ota $ota $net]
     lassign $extent x1 y1 - y2
     wire metal3 $net $x1 $y1 [expr {$x + 1.5}] $y2
-    tap_bus $extent $x
+    tap_bus $net $extent $x
     stripe $net $x $supply_width
 }
 
