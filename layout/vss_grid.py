@@ -26,7 +26,7 @@ EMITTER_WINDOW, LABEL_DATATYPE = 33, 25
 # currents measured on the transistors, RL and R1 among its parameters, and delta-VBE as v(emitter_wide).
 FAST = {"pair_ma": 0.9522, "replica_ua": 97.55, "delta_vbe_mv": 64.61, "load_ohm": 506.076,
         "input_ohm": 506.076, "temperature_c": 85.0}
-LIMIT_MV = 0.1
+LIMIT_MV, LIMIT_DB = 0.1, 0.05
 
 
 class GridError(Exception):
@@ -345,8 +345,25 @@ ROWS = [("Drop, pair side P (mV)", "P"), ("Drop, pair side N (mV)", "N"), ("Drop
         ("Gain, collector paths of N (dB)", "cn dB")]
 
 
+DIFFERENCES = ("QA-pair", "RE-QA", "RE-pair")
+GAINS = ("pair current dB", "RE dB", "QB wiring dB", "degeneration dB", "cp dB", "cn dB")
+
+
+def beyond_limits(columns):
+    """A message naming each difference beyond LIMIT_MV and each gain effect beyond LIMIT_DB."""
+    labels = {key: label.rsplit(" (", 1)[0] for label, key in ROWS}
+    found = []
+    for name, column in columns.items():
+        for keys, limit, unit in ((DIFFERENCES, LIMIT_MV, "mV"), (GAINS, LIMIT_DB, "dB")):
+            found += [f"{name}: {labels[key]} is {column[key]:.4f} {unit}, beyond the {limit} {unit} limit"
+                      for key in keys if abs(column[key]) > limit]
+    return found
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="IR drop of the core's vss grid and the pair's path resistances")
+    parser = argparse.ArgumentParser(description="IR drop of the core's vss grid and the pair's path resistances",
+                                     epilog=f"Exits 1 when a difference is beyond {LIMIT_MV} mV or a gain effect "
+                                            f"beyond {LIMIT_DB} dB at either set of resistances.")
     parser.add_argument("gds", help="the whole macro, build/gds/wakeamp.gds")
     for key, value in FAST.items():
         parser.add_argument("--" + key.replace("_", "-"), type=float, default=value)
@@ -368,6 +385,14 @@ def main(argv=None):
         high, low, difference = worst_difference({group: column[group] for group in ("pair", "QA", "RE")})
         verdict = "within" if difference <= LIMIT_MV else "beyond"
         progress(f"{name}: {high} sits {difference:.4f} mV above {low}, {verdict} the {LIMIT_MV} mV limit")
+
+    # Fail on any figure beyond its limit
+    failures = beyond_limits(columns)
+    for failure in failures:
+        print(f"vss_grid: {failure}", file=sys.stderr)
+    if failures:
+        return 1
+    progress(f"every difference is within {LIMIT_MV} mV and every gain effect within {LIMIT_DB} dB")
     return 0
 
 

@@ -110,3 +110,53 @@ def test_missing_or_garbled_layout_fails(tmp_path, content):
     print(result.stdout, result.stderr)
     assert result.returncode == 1
     assert "vss_grid:" in result.stderr
+
+
+def column_of(changes):
+    """A column of figures within every limit, with some of them changed."""
+    column = {key: 0.0 for key in vss_grid.DIFFERENCES + vss_grid.GAINS}
+    column.update(changes)
+    return column
+
+
+def test_limits_name_each_figure_beyond_them():
+    cases = [({}, []),
+             ({"RE-QA": 0.1, "cp dB": -0.05}, []),
+             ({"RE-QA": 0.1001}, ["RE's end less QA is 0.1001 mV"]),
+             ({"QA-pair": -0.12, "QB wiring dB": -0.4064}, ["QA less pair is -0.1200 mV",
+                                                             "Gain, QB's emitter wiring is -0.4064 dB"]),
+             ({"cn dB": 0.0501, "pair current dB": -0.06}, ["Gain, pair current is -0.0600 dB",
+                                                             "Gain, collector paths of N is 0.0501 dB"])]
+    for changes, expected in cases:
+        found = vss_grid.beyond_limits({"high": column_of(changes)})
+        print(f"{changes}: {found}")
+        assert len(found) == len(expected)
+        for message, text in zip(found, expected):
+            assert message.startswith(f"high: {text}, beyond the ")
+
+
+FIGURE = {"P": 0.05, "N": 0.05, "QA": 0.045, "RE": 0.05, "pair": 0.05, "emitter P": 0.026, "emitter N": 0.026,
+          "differential": 0.0016, "RL cp": 11.0, "RL cn": 11.0, "R1 cp": 11.0, "R1 cn": 11.0, "QB wiring": 1.0,
+          "division cp": 1.0, "division cn": 1.0}
+
+
+@pytest.mark.parametrize("changes, named", [
+    ({}, []),
+    ({"typical": {"RE": 0.195}}, ["typical: RE's end less QA is 0.1500 mV", "typical: RE's end less pair is 0.1450 mV"]),
+    ({"high": {"QB wiring": 10.0}}, ["high: Gain, QB's emitter wiring is -0.1321 dB"]),
+    ({"high": {"division cp": 0.99}}, ["high: Gain, collector paths of P is -0.0873 dB"])])
+def test_script_prints_its_table_then_fails_beyond_a_limit(monkeypatch, capsys, changes, named):
+    results = {name: dict(FIGURE, **changes.get(name, {})) for name in ("typical", "high")}
+    monkeypatch.setattr(vss_grid, "figures", lambda path, corner: results)
+    monkeypatch.setattr(sys, "stderr", sys.stdout)
+    status = vss_grid.main(["wakeamp.gds"])
+    lines = capsys.readouterr().out.splitlines()
+    print("\n".join(lines))
+    table = [index for index, line in enumerate(lines) if not line.startswith("vss_grid:")]
+    assert [lines[index].split("  ")[0] for index in table] == ["Figure"] + [label for label, _ in vss_grid.ROWS]
+    assert status == (1 if named else 0)
+    messages = [line for line in lines if "beyond the" in line and "sits" not in line]
+    assert [message.split(", beyond")[0] for message in messages] == [f"vss_grid: {text}" for text in named]
+    assert all(lines.index(message) > table[-1] for message in messages)
+    if not named:
+        assert lines[-1].endswith("every difference is within 0.1 mV and every gain effect within 0.05 dB")
