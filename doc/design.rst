@@ -1793,10 +1793,10 @@ the array returns the pair's emitter current together with QA's, and the pair
 copies QA's current at equal VBE, so every 0.1 mV between QA's mean emitter
 potential and the pair's moves the pair's current by 0.32% at 85 C. QB's
 current returns through RE to vss, and the replica loop holds delta-VBE at
-I RE, so any offset between RE's vss end and QA's emitters adds to delta-VBE.
-The collectors reach RL and R1 through the Metal1 row lines, the Metal2 gap
-lines and the cp and cn buses, and the pair's current divides between RL and
-R1.
+I RE, so any offset between RE's vss end and QA's emitters adds to delta-VBE,
+and so does QB's current times the wiring between QB's emitters and RE. The
+collectors reach RL and R1 through the Metal1 row lines, the Metal2 gap lines
+and the cp and cn buses, and the pair's current divides between RL and R1.
 
 You compute the figures below with ``python3 layout/vss_grid.py
 build/gds/wakeamp.gds`` after ``make layout``. They are computed from the drawn
@@ -1806,13 +1806,16 @@ it meets a via array or another wire, and counts the cuts of each via array as
 Magic drew them. A stretch of wire counts its squares at the layer's sheet
 resistance, and a via array counts the resistance of one cut over its number
 of cuts. Each device's current enters at its Metal2 emitter strip, shared by
-emitter count, and QB's current enters at RE's vss pad. The eight ends of the
-four TopMetal2 vss stripes over the array are the pins, held at 0 V. The vss
+emitter count, and QB's current enters at RE's vss pad. The ten ends of the
+five TopMetal2 vss stripes over the core are the pins, held at 0 V. The vss
 net is cut at the core's outline, so the channel's vss line, which also meets
 the core's vss bus at its right end, and the currents of the other blocks are
 left out. Each figure is given with the typical and with the high-end values
 of the kit's Magic extraction rules, which hold Metal2 to Metal5 at 88 and 103
-mohm per square and via1 to via4 at 9 and 20 ohm per cut.
+mohm per square and via1 to via4 at 9 and 20 ohm per cut. The script prints
+its table and then exits 1, naming each figure beyond its limit, when two of
+RE's vss end, QA and the pair differ by more than 0.1 mV or a gain effect
+exceeds 0.05 dB with either set of values.
 
 The currents come from one run of the model bench at the fast corner on the
 extracted blocks, ``signoff sim signoff/wakeamp.toml model --corner fast
@@ -1848,26 +1851,26 @@ example ``--pair-ma`` and ``--replica-ua``.
      - Typical values
      - High-end values
    * - Drop from the emitters of pair side P to the pins
-     - 0.0518 mV
-     - 0.0776 mV
+     - 0.0496 mV
+     - 0.0744 mV
    * - Drop from the emitters of pair side N
-     - 0.0520 mV
-     - 0.0779 mV
+     - 0.0498 mV
+     - 0.0746 mV
    * - Drop from QA's emitters
-     - 0.0446 mV
-     - 0.0687 mV
+     - 0.0407 mV
+     - 0.0633 mV
    * - Drop from RE's vss end
-     - 1.4393 mV
-     - 2.2046 mV
+     - 0.0355 mV
+     - 0.0576 mV
    * - QA less the pair
-     - -0.0073 mV
-     - -0.0091 mV
+     - -0.0090 mV
+     - -0.0112 mV
    * - RE's vss end less QA
-     - 1.3948 mV
-     - 2.1360 mV
+     - -0.0053 mV
+     - -0.0057 mV
    * - RE's vss end less the pair
-     - 1.3875 mV
-     - 2.1269 mV
+     - -0.0143 mV
+     - -0.0170 mV
    * - Emitter path of each side to the pins, P and N
      - 0.026 ohm
      - 0.039 ohm
@@ -1875,14 +1878,14 @@ example ``--pair-ma`` and ``--replica-ua``.
      - 0.0016 ohm
      - 0.0031 ohm
    * - Collector path to RL, P and N
-     - 22.4 and 22.3 ohm
-     - 31.9 and 31.8 ohm
+     - 11.4 and 11.9 ohm
+     - 14.3 and 15.0 ohm
    * - Collector path to R1, P and N
-     - 60.9 and 61.6 ohm
-     - 89.6 and 90.4 ohm
+     - 11.3 and 11.9 ohm
+     - 14.2 and 14.9 ohm
    * - QB's emitters to RE on emitter_wide
-     - 30.3 ohm
-     - 47.7 ohm
+     - 0.81 ohm
+     - 1.16 ohm
 
 Each gain change below takes one effect alone, against the gain that the
 sign-off simulates. The pair current follows the difference between QA and the
@@ -1892,7 +1895,8 @@ both lower the replica's current and with it the pair's. The emitter path
 of one side against the other degenerates the pair's gm. The collector paths
 move the division of the pair's current between RL and R1, which the script
 solves with RL and R1 in place, because wiring on RL's side raises the gain
-and wiring on R1's side lowers it.
+and wiring on R1's side lowers it. Only the wiring after the point where the
+current splits counts, and equal wiring on the two sides cancels.
 
 .. list-table::
    :header-rows: 1
@@ -1901,75 +1905,78 @@ and wiring on R1's side lowers it.
      - Typical values
      - High-end values
    * - Pair current, from QA less the pair
-     - -0.0021 dB
-     - -0.0026 dB
+     - -0.0025 dB
+     - -0.0032 dB
    * - Delta-VBE, from RE's vss end
-     - -0.190 dB
-     - -0.292 dB
+     - +0.0007 dB
+     - +0.0008 dB
    * - Delta-VBE, from QB's emitter wiring
-     - -0.406 dB
-     - -0.649 dB
+     - -0.0107 dB
+     - -0.0153 dB
    * - Degeneration, from the emitter paths
      - -0.0004 dB
      - -0.0008 dB
    * - Collector paths, P and N
-     - -0.312 and -0.318 dB
-     - -0.455 and -0.463 dB
+     - +0.0006 and -0.0004 dB
+     - +0.0007 and +0.0008 dB
 
-The array's own grid holds well within 0.1 mV. QA sits 7 uV below the pair,
-and the two sides of the pair differ by 0.2 uV. P and N rows share the same
-Metal4 straps, so the differential emitter path is only 1.6 mohm a side.
+With the typical values the effects together put the gain 0.013 dB below the
+sign-off's figure, and 0.018 dB below it with the high-end values. Before the
+changes below, the same command put it 0.91 and 1.40 dB below. The
+coordinates that follow are in the core's GDS unless the macro is named.
 
-RE's vss end sits 1.39 mV above QA's emitters, far beyond 0.1 mV, and almost
-all of it lies on the way from RE's pad to the array. The split below reads
-the same solution, with the typical values, at the nodes along that way,
-which the script does not print.
+RE's vss head and the heads of its two dummies, all on vss, open into a
+Metal1 plate from x = -1.5 to 10.7 um and y = 396.7 to 406.7 um with 480 via1
+cuts, and via2, via3 and via4 arrays of 500 cuts and 130 TopVia1 cuts stack it
+up to a TopMetal1 plate. Before, RE's own five via1 cuts, a Metal2 stub and a
+1.2 um Metal4 lane 103 um long put RE's end 1.39 mV above QA's emitters.
 
-.. list-table::
-   :header-rows: 1
+A fifth vss stripe, 10 um of TopMetal2 at x = 4.5 um in the core (12.63 um in
+the macro), takes that plate through 20 TopVia2 cuts and runs from the bottom
+edge to the top edge like the other stripes. It is not tied to the Metal5
+mesh. Tied to every mesh row, it lowers QA's emitters more than the pair's,
+and QA then sits 0.012 mV below the pair (computed the same way on a copy of
+the layout scripts). QA sat 0.007 mV below the pair before, partly because
+RE's current then entered the array's upper bar beside QA.
 
-   * - Stretch of RE's return
-     - Drop
-   * - Five via1 cuts in RE's pad, inside the rsil cell
-     - 0.18 mV
-   * - Metal2 stub to the vss lane, with its 9 via2 and 9 via3 cuts
-     - 0.28 mV
-   * - Metal4 vss lane, 1.2 um wide and 103 um long, down to the vss bus
-     - 0.74 mV
-   * - 9 via3 cuts at the lane's foot and 12 um of the vss bus
-     - 0.16 mV
-   * - The bus strap over slot 0 down to the upper Metal4 bar
-     - 0.02 mV
-   * - The upper bar above QA's emitters
-     - 0.02 mV
+QB's emitters reach RE on Metal4 columns 10 um wide in the array's gaps 4 to
+12, which take every QB row's emitter strap through via3. They carry a quiet
+bias node, so nothing that switches runs over the pair. A Metal3 header over
+the top QB row joins the columns, and each column hops the upper vss bar on
+Metal3 and rises on a Metal4 finger into a Metal5 header from y = 295.7 to
+312.4 um above the array. A trunk 29.5 um wide on Metal4 and Metal5 rises from
+that header to RE's emitter end. There RE's pad opens into a band on Metal1 to
+Metal3 that passes under the right lanes and stacks up to Metal5 beyond them,
+which returns over the lanes to the trunk. This cut QB's emitter wiring from
+30.3 ohm, most of which lay in the 0.6 um Metal4 lane to RE's pad and in the
+two 1 um Metal2 lines in gaps 5 and 11. Both still run in parallel.
 
-No change to the Metal5 rows, the stripes or the array's vias brings RE's end
-within 0.1 mV, because RE's own five via1 cuts drop 0.18 mV. The following
-change does. It was computed on a copy of the layout scripts, built with
-``make layout`` and run through the same script, and it is not drawn in the
-macro. In the core's GDS coordinates, a Metal1 plate from x = 7.6 to 10.7 um
-and y = 396.72 to 406.68 um joins the left heads of RE and its two dummies
-with 120 via1 cuts. A Metal2 plate from x = -1.5 to 10.45 um and y = 396.9 to
-406.5 um joins it to the vss lane and the three vss stubs, and via2, via3,
-via4 and TopVia1 arrays over it (465, 465, 456 and 154 cuts) lift it to a
-TopMetal1 plate. A fifth TopMetal2 vss stripe, 10 um wide and centred at
-x = 4.5 um in the core, takes the plate through 16 TopVia2 cuts and joins
-every Metal5 mesh row as the other stripes do. RE's vss end then sits 0.013
-mV above QA (0.025 mV with the high-end values), QA sits 0.012 mV below the
-pair, and the drops of the pair and of QA fall by 0.007 and 0.011 mV. The same stripe and
-stack without the Metal1 plate leave RE's end 0.22 mV above QA (0.44 mV).
+RL's collector ends open into plates left of their pads that stack up to
+Metal5 strips over the left lanes. The strips land on the cp and cn buses on
+Metal4 feet from x = 6.8 to 40 um, just right of the lanes, and cn's foot
+bridges over cp's strip on TopMetal1. This cut the collector path to RL from
+22.4 ohm.
 
-Two paths outside the vss grid move the gain more than the grid does. QB's
-emitters reach RE through 30.3 ohm of emitter_wide wiring, most of it in the
-0.6 um Metal4 lane down to RE's emitter pad and in the two 1 um Metal2 lines
-that carry the lower QB rows' current up to their bus. Together with RE's vss
-end it adds 44.6 ohm to RE's 662 ohm, and the gain falls by 0.60 dB. The
-collector paths add 22 ohm on RL's side and 61 ohm on R1's side, which
-includes the channel's cp and cn lines and the Metal3 lines to R1's pads, so
-the gain falls by a further 0.31 dB. Both collectors lose nearly the same, so
-the paths change the gain but not the balance of the two sides. With the
-typical values the five effects together put the gain 0.91 dB below the
-sign-off's figure, and 1.40 dB below it with the high-end values.
+R1's top pads stack up to lines on Metal3 to Metal5, 6.2 um tall, above the
+network, which meet TopMetal1 lines 6 um wide that run down the channel. At
+the bottom each line turns into the core and taps its bus between the core's
+last two slot straps, from x = 447.65 to 466.35 um, where no Metal4 crosses
+the buses. The 0.6 um Metal3 lines with one via2 cut each at R1's pads are
+gone, and so is the channel lines' run up to the network, so the cp and cn
+channel lines now carry the OTA's refp and refn alone. This cut the collector
+path to R1 from 60.9 ohm. RL's feet and R1's taps sit 217 um either side of
+the middle of the collectors' four gap lines, so the cp and cn buses add the
+same to both sides. The rest of each side is a few ohm of wide metal with
+many cuts, so the two sides stay equal with both sets of values.
+
+With these changes ``signoff run signoff/wa_core.toml -j 2`` passes, with
+pm_core at 66.0, 70.2 and 62.5 degrees at the typical, slow and fast corners.
+``signoff run signoff/wakeamp_macro.toml --only drc,lvs,lef -j 2`` passes, and
+``make antenna`` finds no violation on the whole macro. The sign-off's gain
+holds. ``signoff sim signoff/wakeamp.toml ac --corner typical --samples 0``
+gives 40.0002 dB on the extracted blocks, and ``signoff sim
+signoff/wakeamp_macro.toml macro_ac --corner fast`` gives 40.138 dB on the
+extracted macro.
 
 Emitter count
 -------------
