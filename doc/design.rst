@@ -638,8 +638,11 @@ alternate in ABBA order about the two R1 bars in the middle, with a dummy bar
 tied to vss at each end, so that both sides share one centroid. Each chain's
 inner end meets its R1 on a summing line along the bottom, which runs right to
 a column of the OTA that holds no Metal4 and drops straight onto the OTA's
-inn or inp bus. The outer R2 ends drop onto outp and outn the same way, and
-R1's outer ends run over the top to the channel. The schematic keeps each R2
+inn or inp bus. The outer R2 ends drop onto outp and outn the same way. R1's
+outer ends stack up to lines above the network, which meet TopMetal1 lines
+6 um wide down the channel, and these turn into the core and tap the cp and cn
+buses between its last two slot straps (see "Resistance of the vss grid"
+below for why there). The schematic keeps each R2
 as one 1944.5 um bar. Each joint of the chain adds the bar's two end terms,
 2 x 4.5 ohm um over the bar's width at 7 ohm per square, or 1.286 um of bar, so
 the 14 segments are each 1/14 of the bar less 13 such joints. The chain then
@@ -661,6 +664,10 @@ edges that join the stripes of each net.
      - vss
      - a Metal5 mesh of 16 rows, 4 um wide at a 20 um pitch, which meets the
        core's Metal4 straps over every slot
+   * - 10 um stripe over RE's vss head, at the core's left edge
+     - vss
+     - a TopMetal1 plate on RE's vss head, so that QB's current returns
+       straight to the pins
    * - 6 um stripe over the core's resistor block
      - vdd
      - the core's vdd bus, beside RL's drops, which carry the pair's current
@@ -675,9 +682,10 @@ edges that join the stripes of each net.
      - vss, vdd
      - the right ends of the OTA's vss and vdd buses
 
-The core's vss bus, into which RE returns QB's current, is strapped on Metal4
-to the array's upper bar at every slot in the core's own layout. The
-resistance of the vss grid and its effect on the gain are given below.
+The core's vss bus is strapped on Metal4 to the array's upper bar at every
+slot in the core's own layout. The resistance of the vss grid, of the
+collector paths and of QB's emitter wiring, and their effect on the gain, are
+given below.
 
 en reaches only the two small gates of the EN buffer, 0.195 um2 in all, which
 the bias cell joins to its en bus on Metal4. Its first route, a Metal4 line

@@ -75,7 +75,7 @@ if pins:
         note.style = pya.Annotation.StyleCrossStart
         view.insert_annotation(note)
         print("named %s at (%.1f, %.1f)" % (note.fmt, point.x, point.y))
-    box = box.enlarged(80.0, 20.0)
+    box = box.enlarged(130.0, 20.0)
 height = int(width * box.height() / box.width())
 view.save_image_with_options(png, width, height, 0, 1, 0, box, False)
 print("wrote %s, %d by %d px, %d bytes" % (png, width, height, os.path.getsize(png)))
