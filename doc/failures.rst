@@ -544,3 +544,22 @@ The route now leaves the bias cell on Metal3 and runs to the edge on Metal2.
 The bias cell joins the gates to its en bus on Metal4, so the route below
 Metal4 charges no gate while it is etched, and the rule passes with no
 violation.
+
+The wiring put the gain 0.9 dB below the sign-off's figure
+-----------------------------------------------------------
+
+The sign-off extracts capacitance only, so its gain of 40.00 dB left out the
+resistance of the wiring. Computed from the drawn geometry of the first whole
+macro (``python3 layout/vss_grid.py build/gds/wakeamp.gds``, fast corner),
+that resistance put the real gain 0.91 dB lower with the kit's typical values
+and 1.40 dB lower with its high-end ones, enough to leave gain_typ's window.
+RE's vss end sat 1.39 mV above QA's emitters behind five via1 cuts and a
+1.2 um Metal4 lane (-0.19 dB), QB's emitters reached RE through 30 ohm of thin
+Metal2 and Metal4 (-0.41 dB), and the collectors reached R1 through 61 ohm
+against 22 ohm to RL, mostly the top level's 1 um channel lines and 0.6 um
+Metal3 lines to R1 (-0.31 dB a side). RE's vss head now stacks up to its own
+vss stripe, QB's rows reach RE through 10 um Metal4 columns and a Metal4 and
+Metal5 trunk, and RL's ends and R1's TopMetal1 lines tap the collector buses
+at points equally far from the collectors. The same command now gives
+0.013 dB (0.018 dB high-end), and ``make vss-grid`` fails CI beyond 0.1 mV or
+0.05 dB.
