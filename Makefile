@@ -14,7 +14,8 @@ sim: layout
 
 # Run the whole sign-off of the macro and of the drawn cells, side by side
 # Each configuration writes its own log, which is printed whole once all have ended,
-# and the target fails when any of them failed.
+# and the target fails when any of them failed. The macro's rows take longest, so the
+# other configurations run at a lower priority and fill the cores that those rows leave idle.
 SIGNOFF_CONFIGS = wakeamp wakeamp_macro wa_core wa_ota wa_bias
 
 signoff: layout
@@ -22,7 +23,8 @@ signoff: layout
 	rm -f build/signoff_*.status
 	for name in $(SIGNOFF_CONFIGS); do \
 		echo "signoff: starting signoff run signoff/$$name.toml"; \
-		{ signoff run signoff/$$name.toml > build/signoff_$$name.log 2>&1; echo $$? > build/signoff_$$name.status; } & \
+		priority=$$([ $$name = wakeamp ] && echo 0 || echo 10); \
+		{ nice -n $$priority signoff run signoff/$$name.toml > build/signoff_$$name.log 2>&1; echo $$? > build/signoff_$$name.status; } & \
 	done; \
 	wait; \
 	failed=0; \
@@ -41,8 +43,9 @@ test: extract
 
 # Extract every drawn cell and the whole macro into build/extracted, whose nets and npn13G2 the operating-point seeds name
 extract: layout
-	signoff extract $(CONFIG) --out build/extract --to build/extracted
-	signoff extract signoff/wakeamp_macro.toml --out build/extract_macro --to build/extracted
+	signoff extract $(CONFIG) --out build/extract --to build/extracted & blocks=$$!; \
+	signoff extract signoff/wakeamp_macro.toml --out build/extract_macro --to build/extracted & macro=$$!; \
+	wait $$blocks && wait $$macro
 
 # Run each block's shortest bench and the row benches at the crossings outside the corners
 # Each entry names a crossing configuration and one of its benches, joined by a colon.
