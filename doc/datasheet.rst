@@ -102,8 +102,10 @@ Electrical characteristics
 
 Min and max are taken over the three corners, and typical is the typical
 corner. The main source is ``.ci/run`` on a clean clone, which runs ``signoff
-run`` on the four configurations in ``signoff/``. The records come from the
-Make targets named in the source column, on the same sources and outside CI.
+run`` on the five configurations in ``signoff/``. The records come from the
+Make targets named in the source column, outside CI. They were last run before
+the core's resistor block was redrawn and its wiring widened, which changed
+no device, and were not run again on this layout.
 
 .. list-table::
    :header-rows: 1
@@ -118,10 +120,15 @@ Make targets named in the source column, on the same sources and outside CI.
      - 40.000 dB
      - 40.125 dB
      - ac bench, .ci/run, extracted
+   * - Gain at 10 kHz of the whole macro extracted flat, top level included
+     - 39.992 dB
+     - 40.001 dB
+     - 40.138 dB
+     - macro_ac bench, .ci/run, extracted macro
    * - Gain over 20 mismatch samples (typical corner)
      - 39.70 dB
      -
-     - 40.16 dB
+     - 40.13 dB
      - ac bench, .ci/run, extracted
    * - Gain at 10 kHz, model
      - 39.98 dB
@@ -154,14 +161,14 @@ Make targets named in the source column, on the same sources and outside CI.
      - 0.367 uA
      - make record-power-down, extracted
    * - Gain error 1 ms after EN, 1 mV EMF
-     - 2.3e-6 %
-     - 3.6e-6 %
-     - 3.6e-6 %
+     - 2.0e-6 %
+     - 2.4e-6 %
+     - 2.9e-6 %
      - wake bench, .ci/run, extracted
    * - Output outside the band between zero and the settled signal after EN
-     - 1.61 mV
-     - 1.76 mV
+     - 1.66 mV
      - 1.80 mV
+     - 1.85 mV
      - wake bench, .ci/run, extracted
    * - Time from EN until the output is within 1 mV of its settled signal
      - 16.2 us
@@ -169,7 +176,7 @@ Make targets named in the source column, on the same sources and outside CI.
      - 16.6 us
      - wake bench, .ci/run, extracted
    * - Start-up from a supply ramp
-     - 14.8 us
+     - 14.7 us
      - 16.1 us
      - 16.6 us
      - startup bench, .ci/run, extracted
@@ -196,7 +203,7 @@ Make targets named in the source column, on the same sources and outside CI.
    * - Phase margin, OTA loop
      - 88.2 deg
      - 93.1 deg
-     - 96.9 deg
+     - 97.0 deg
      - stab_ota bench, .ci/run, extracted
    * - Phase margin, common-mode loop
      - 69.1 deg
@@ -204,9 +211,9 @@ Make targets named in the source column, on the same sources and outside CI.
      - 74.3 deg
      - stab_cmfb bench, .ci/run, extracted
    * - Phase margin, auto-bias loop
-     - 62.2 deg
-     - 66.2 deg
-     - 70.4 deg
+     - 62.0 deg
+     - 66.0 deg
+     - 70.3 deg
      - stab_bias bench, .ci/run, extracted
 
 Supply power is bounded at the typical corner alone. At the fast corner
@@ -222,8 +229,8 @@ gain is a ratio of rsil resistors, M ln N RL / RE times R2 / (R1 + RL), less
 0.6 dB for the pair's base currents and emitter resistance and the OTA's
 finite gain. It moves by 0.12 dB over the corners. The largest departure
 outside the corners, at wcs passives and 85 C, is 0.64 dB below typical
-(``make crossings``, extracted). The plot was drawn from a ``make signoff``
-run on the sources of ``.ci/run``.
+(``make crossings``, extracted). The plot was drawn by
+``doc/plots/make_plots.py`` from the runs of ``.ci/run`` on a clean clone.
 
 Noise
 -----
@@ -249,10 +256,11 @@ in wa_core holds the two collectors together, so the output carries no signal
 while the second stage is not yet linear. The switch opens slowly from about
 8 us after EN, the signal fades in, and the output is within 1 mV of its
 settled 100 mV signal 16.2 to 16.6 us after EN. It leaves the band between
-zero and the settled signal by at most 1.61, 1.76 and 1.80 mV at the slow,
+zero and the settled signal by at most 1.66, 1.80 and 1.85 mV at the slow,
 typical and fast corners, each time in a glitch about 8 ns after the EN edge
 (wake bench, ``.ci/run``, extracted). The output amplitude over the cycle
-ending 1 ms after EN is within 3.6e-6 % of its final value.
+ending 1 ms after EN is within 2.9e-6 % of its final value. The plots of the
+wake transient were drawn from the same runs.
 
 Before the switch was added, the signal reached the second stage while it was
 still coming out of power-down, and a spike of 31.6, 81.8 and 16.2 mV beyond
@@ -382,11 +390,13 @@ matches the schematic, and the kit's antenna rules find no violation
    * - vss
      - top and bottom
      - TopMetal2
-     - stripes at x = VSS_STRIPES um
+     - eight stripes centred at x = 12.6, 73.6, 181.6, 316.6 and 424.6 um
+       (10 um wide) and 502.3, 718.7 and 1063.4 um (4 um wide)
    * - vdd
      - top and bottom
      - TopMetal2
-     - stripes at x = VDD_STRIPES um
+     - four stripes centred at x = 219.9 um (6 um wide) and 508.3, 795.6
+       and 1070.4 um (4 um wide)
 
 Positions are from the lower left corner of the macro, and each supply stripe
 runs the full height of the macro, so it is a pin at both edges.
@@ -416,7 +426,7 @@ To place the macro:
      - Extracted wiring
    * - wa_core
      - 219,247 um2
-     - 7,692 fF
+     - 9,113 fF
    * - wa_ota
      - 173,529 um2
      - 7,761 fF
@@ -425,7 +435,7 @@ To place the macro:
      - 377 fF
    * - wakeamp, the whole macro extracted flat
      - 554,390 um2
-     - MACRO_WIRING fF
+     - 20,321 fF
 
 wa_core holds the pair and the replicas in one common-centroid array. It
 holds 3,688 npn13G2 emitters, which leaves 312 of the 4,000 per chip that the

@@ -257,9 +257,10 @@ cell measured 492 by 569 um.
      - ``make layout``, read from ``build/gds/wa_core.gds``
    * - Area
      - 219,247 um2
-     - ``signoff run signoff/wa_core.toml -j 3``, with the resistor bars lying across
+     - ``.ci/run`` on a clean clone, with the resistor bars lying across and the
+       wiring widened (see "Resistance of the vss grid")
    * - Wiring capacitance
-     - 7,692 fF (extracted, capacitance only)
+     - 9,113 fF (extracted, capacitance only)
      - same run
    * - DRC errors in the kit's KLayout deck
      - 0
@@ -317,9 +318,10 @@ PMOS mirror does, and drives enable and disable through 1 kohm with 10 ns
 edges. Each collector is loaded by R1 into a summing node that carries a copy
 of the OTA's 3000/4 um input device, and by R2 to a node held at the
 collectors' common mode, as the OTA's common-mode loop holds its outputs.
-pm_core is 66.4, 70.5 and 62.8 degrees at the typical, slow and fast corners
-(extracted core with the resistor bars lying across, ``signoff run
-signoff/wa_core.toml -j 3``), close to pm_bias in the whole macro.
+pm_core is 66.0, 70.2 and 62.5 degrees at the typical, slow and fast corners
+(extracted core with the resistor bars lying across and the wiring widened,
+``.ci/run`` on a clean clone), close to pm_bias in the whole macro (66.0, 70.3
+and 62.0 degrees in the same run).
 
 Layout of the OTA
 -----------------
@@ -668,7 +670,7 @@ edges that join the stripes of each net.
      - vss
      - a TopMetal1 plate on RE's vss head, so that QB's current returns
        straight to the pins
-   * - 6 um stripe over the core's resistor block
+   * - 6 um stripe beside the core's resistor block
      - vdd
      - the core's vdd bus, beside RL's drops, which carry the pair's current
    * - two 4 um stripes over the channel
@@ -702,7 +704,14 @@ the top level from its schematic with the three blocks extracted, so the drawn
 top level is simulated by gain_macro alone. Without the loads, ac at the
 typical corner gives 40.0002 dB and a response of 0.169493 dB, against
 0.169475 dB with them (``signoff sim signoff/wakeamp.toml ac --corner typical
---samples 0``, extracted blocks).
+--samples 0``, extracted blocks). The drawn top level adds 30 fF to each
+summing node, where the estimate was 30 fF, 25 and 26 fF to the outputs,
+where it was 50 fF, 8 fF to each input, and 260 and 320 fF to cp and cn, most
+of it on R1's TopMetal1 lines (capacitance of each net in the flat netlist of
+the macro against the blocks' own, ``build/extracted`` after ``make
+extract``). gain_macro gives 40.001, 39.992 and 40.138 dB at the typical, slow
+and fast corners, against 40.000, 40.000 and 40.125 dB from ac with the
+schematic top level (``.ci/run``).
 
 The whole macro's own configuration
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1148,13 +1157,17 @@ fallback leaves them at 0.64 V, where Sparse's Newton put them at 0.05 V
 (``print all`` of both operating points). The wake row is read 1 ms after EN,
 long after EN has driven both nodes.
 
-``make signoff`` runs the four configurations side by side and prints each
-one's log when all have ended. On a clean clone with eight cores,
-``.ci/run`` took 9 min 51 s in all and 46 min of CPU time, of which the
-tests took 72 s. The longest configuration is the macro's, whose rows took
-322 s and whose four planted faults took 129 s, and its 20 mismatch samples of
-the ac bench, three model runs and three wake runs take most of the CPU time.
-A machine with two cores therefore needs at least 23 minutes.
+``make signoff`` runs the five configurations side by side and prints each
+one's log when all have ended. The configuration of the macro's rows runs at
+the normal priority and the other four at a lower one, so that they fill the
+cores that its long runs leave idle. On a clean clone with eight cores and an
+empty HOME, ``.ci/run`` took 17 min 8 s in all and 88 min of CPU time, of
+which the tests took 124 s after the blocks and the whole macro were
+extracted side by side. The macro's rows took 528 s and its four planted
+faults 169 s, and the drawn macro's DRC, extraction and LVS took 405 to 418 s
+each at the lower priority. Before the whole macro was drawn, ``.ci/run``
+took 9 min 51 s and 46 min of CPU time. A machine with two cores therefore
+needs at least 44 minutes.
 
 Crossings outside the corners
 -----------------------------
@@ -1781,12 +1794,13 @@ from the last ``make signoff`` run, into ``doc/plots/gain.png``,
 ``doc/plots/wake.png`` and ``doc/plots/wake_start.png``. You name other plots
 or another run folder with its arguments, for example ``python3
 doc/plots/make_plots.py wake_start --runs build/after/spec --source "signoff
-sim, wa_core extracted"``. All three were drawn from a ``make signoff`` run on
-the sources of the ``.ci/run`` above, with
-every block extracted. ``make layout-plot`` draws ``doc/plots/layout_core.png``,
-``layout_ota.png`` and ``layout_bias.png`` from the built GDS of each drawn
-cell. The records draw their own
-curves: ``make record-noise`` and ``make record-wake-cycles`` draw
+sim, wa_core extracted"``. All three were drawn from the runs of the
+``.ci/run`` above on a clean clone, with every block extracted. ``make
+layout-plot`` draws ``doc/plots/layout_core.png``, ``layout_ota.png``,
+``layout_bias.png`` and ``layout_macro.png``, the last with its pins named,
+from the built GDS of each drawn cell. The records draw their own curves,
+and were last run before the core's resistor block was redrawn and its wiring
+widened: ``make record-noise`` and ``make record-wake-cycles`` draw
 ``doc/plots/noise.png`` and ``doc/plots/wake_cycles.png`` with
 ``doc/plots/plot_records.py``, and ``make record-model`` draws
 ``doc/plots/hd3.png`` from the model's and the transistors' HD3 records with
@@ -2199,6 +2213,13 @@ pass over each block.
   spread of the gain cannot shrink much within that limit (see the spread of
   the gain above).
 - The npn13G2 arrays have no dummy devices at their edges.
+- The rows of ``signoff/wakeamp.toml`` simulate the top level from its
+  schematic, which carries no wire loads, while the drawn top level adds up to
+  320 fF to the collectors and 30 fF to the summing nodes (see "Layout of the
+  macro"). Only gain_macro simulates the drawn top level.
+- The sign-off extracts capacitance only, so the wiring's resistance reaches
+  no row. ``make vss-grid`` computes the part of it that moves the gain from
+  the drawn geometry, and CI fails when it grows.
 - The extraction leaves the area capacitance of each resistor body (620 fF
   in the core, 489 fF in the OTA) on a floating node, which the sign-off holds
   with 1e15 ohm. The macro's operating point before a seed then fails at the
