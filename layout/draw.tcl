@@ -133,3 +133,26 @@ proc write_gds {output} {
     gds write $output
     quit -noprompt
 }
+
+# Claim a wire, failing on one of another net within claim_gap on the same layer
+# Magic would join such wires silently, and LVS would then report a short far from its cause.
+set claims {}
+proc claim {layer net x1 y1 x2 y2} {
+    global claims claim_gap
+    foreach other $claims {
+        lassign $other other_layer other_net a1 b1 a2 b2
+        if {$other_layer ne $layer || $other_net eq $net} {
+            continue
+        }
+        if {$x1 < $a2 + $claim_gap && $a1 < $x2 + $claim_gap && $y1 < $b2 + $claim_gap && $b1 < $y2 + $claim_gap} {
+            error "$layer of $net at ($x1 $y1 $x2 $y2) runs into $other_net at ($a1 $b1 $a2 $b2)"
+        }
+    }
+    lappend claims [list $layer $net $x1 $y1 $x2 $y2]
+}
+
+# Paint a claimed wire
+proc wire {layer net x1 y1 x2 y2} {
+    claim $layer $net $x1 $y1 $x2 $y2
+    paint_box $layer $x1 $y1 $x2 $y2
+}

@@ -36,29 +36,8 @@ select top cell
 # Take the painting helpers that every drawn cell shares
 source layout/draw.tcl
 
-# Claim a wire, failing on one of another net too close on the same layer
-# Magic would join such wires silently, so every line and strip that the
-# vertical wiring crosses is claimed here first.
-set claims {}
-proc claim {layer net x1 y1 x2 y2} {
-    global claims
-    foreach other $claims {
-        lassign $other other_layer other_net a1 b1 a2 b2
-        if {$other_layer ne $layer || $other_net eq $net} {
-            continue
-        }
-        if {$x1 < $a2 + 0.25 && $a1 < $x2 + 0.25 && $y1 < $b2 + 0.25 && $b1 < $y2 + 0.25} {
-            error "$layer of $net at ($x1 $y1 $x2 $y2) runs into $other_net at ($a1 $b1 $a2 $b2)"
-        }
-    }
-    lappend claims [list $layer $net $x1 $y1 $x2 $y2]
-}
-
-# Paint a claimed wire
-proc wire {layer net x1 y1 x2 y2} {
-    claim $layer $net $x1 $y1 $x2 $y2
-    paint_box $layer $x1 $y1 $x2 $y2
-}
+# Claim every line and strip that the vertical wiring crosses before it is drawn
+set claim_gap 0.25
 
 # Order the buses of the channel from the top, pairs side by side
 set bus_names {vdd enable fold_target replica_fold tail_fold sense_tail source_gate

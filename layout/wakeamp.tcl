@@ -57,27 +57,8 @@ proc port_box {block port} {
     return $found
 }
 
-# Claim a wire, failing on one of another net too close on the same layer
-# Magic would join such wires silently, and LVS would then report a short far from its cause.
-set claims {}
-proc claim {layer net x1 y1 x2 y2} {
-    global claims
-    foreach other $claims {
-        lassign $other other_layer other_net a1 b1 a2 b2
-        if {$other_layer ne $layer || $other_net eq $net} {
-            continue
-        }
-        if {$x1 < $a2 + 0.3 && $a1 < $x2 + 0.3 && $y1 < $b2 + 0.3 && $b1 < $y2 + 0.3} {
-            error "$layer of $net at ($x1 $y1 $x2 $y2) runs into $other_net at ($a1 $b1 $a2 $b2)"
-        }
-    }
-    lappend claims [list $layer $net $x1 $y1 $x2 $y2]
-}
-
-proc wire {layer net x1 y1 x2 y2} {
-    claim $layer $net $x1 $y1 $x2 $y2
-    paint_box $layer $x1 $y1 $x2 $y2
-}
+# Claim every wire of the top level before it is drawn
+set claim_gap 0.3
 
 # Place a block with its lower left corner at a point and return its origin
 proc place_block {block name left bottom} {
