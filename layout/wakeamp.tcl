@@ -193,9 +193,9 @@ foreach side {p n} {
         set span [expr {round(($x2 - $x1) / $bar_pitch)}]
         set level [expr {1.5 * (($span + 1) / 2)}]
         if {$i % 2 == 0} {
-            jumper sum_chain_$side$i $x1 $x2 $top $level
+            jumper chain_$side$i $x1 $x2 $top $level
         } else {
-            jumper sum_chain_$side$i $x1 $x2 $bottom -$level
+            jumper chain_$side$i $x1 $x2 $bottom -$level
         }
     }
 }
