@@ -4,15 +4,19 @@ wakeamp datasheet
 wakeamp is a low-noise preamplifier for a 1 ohm, 1 mH VLF loop antenna, built
 as a hard macro in IHP SG13G2. It amplifies the loop's EMF by 40 dB with
 about 1 nV/rtHz of input noise at 10 kHz, and drives the sampling input of a
-modulator differentially. It is meant to be duty-cycled: you raise EN, the
-signal is at its settled gain about 17 us later, you record the burst, and you
-lower EN, after which the macro draws well under 1 uA.
+modulator differentially. It is meant to be duty-cycled. You raise EN, wait
+until the signal is at its settled gain, record the burst, and lower EN, after
+which the macro draws well under 1 uA. At the three corners of the sign-off,
+which CI runs, the signal is at its settled gain about 17 us after EN. At
+other ends of the supply and temperature range it takes longer.
 
 The loop connects directly across the bases of a grounded-emitter npn13G2
 pair. A delta-VBE replica loop sets the pair's current, so the gain is a ratio
-of rsil resistors and stays within 0.2 dB over process, supply and
-temperature. A fully differential two-stage OTA, closed by rsil resistors,
-supplies the rest of the gain. No trim is needed.
+of rsil resistors. It moves by 0.12 dB over the three corners of the sign-off
+(``.ci/run``, extracted) and lies up to 0.64 dB below typical at 85 C and
+1.14 V with wcs passives (``make crossings``, extracted). A fully differential
+two-stage OTA, closed by rsil resistors, supplies the rest of the gain. No trim
+is needed.
 
 Every figure below names the run that made it and says whether it comes from
 the model, the schematic or the extracted layout. "Extracted" means that
@@ -175,7 +179,8 @@ no device, and were not run again on this layout.
      - 16.6 us
      - 16.6 us
      - wake bench, .ci/run, extracted
-   * - Start-up from a supply ramp
+   * - Start-up, from the start of a 20 us supply ramp until the supply
+       current stays within 1% of its settled value
      - 14.7 us
      - 16.1 us
      - 16.6 us
@@ -254,11 +259,13 @@ When EN rises, the bias starts within 0.3 us, the auto-bias loop within
 about 2 us, and the output common mode within about 3 us. Meanwhile a switch
 in wa_core holds the two collectors together, so the output carries no signal
 while the second stage is not yet linear. The switch opens slowly from about
-8 us after EN, the signal fades in, and the output is within 1 mV of its
-settled 100 mV signal 16.2 to 16.6 us after EN. It leaves the band between
-zero and the settled signal by at most 1.66, 1.80 and 1.85 mV at the slow,
-typical and fast corners, each time in a glitch about 8 ns after the EN edge
-(wake bench, ``.ci/run``, extracted). The output amplitude over the cycle
+8 us after EN, the signal fades in, and at the three corners the output is
+within 1 mV of its settled 100 mV signal 16.2 to 16.6 us after EN. At other
+ends of the supply and temperature range it takes longer, so leave more time
+before you record there. It leaves the band between zero and the settled
+signal by at most 1.66, 1.80 and 1.85 mV at the slow, typical and fast
+corners, each time in a glitch about 8 ns after the EN edge (wake bench,
+``.ci/run``, extracted). The output amplitude over the cycle
 ending 1 ms after EN is within 2.9e-6 % of its final value. The plots of the
 wake transient were drawn from the same runs.
 

@@ -55,14 +55,14 @@ the minimum, typical and maximum of each figure and the main curves.
 | Power when enabled | 3.2 mW or less | 2.50 mW | | typical |
 | Power-down current | 2 uA or less | 0.37 uA | | fast |
 | Wake-up error 1 ms after EN | 1% or less | 2.9e-6 % | within 1% after 21.6 us | slow |
-| Start-up from a supply ramp | 500 us or less | 16.6 us | | slow |
+| Start-up, from the start of a 20 us supply ramp until the supply current stays within 1% | 500 us or less | 16.6 us | | slow |
 | Transient gain, 1 mV EMF | 39.5 to 40.5 dB (typical) | 40.01 dB | | typical |
 | Phase margin, OTA loop | 55 deg or more | 88.2 deg | | fast |
 | Phase margin, CMFB loop | 55 deg or more | 69.1 deg | | slow |
 | Phase margin, auto-bias loop | 55 deg or more | 62.0 deg | | fast |
 | Phase margin, auto-bias loop of wa_core alone | 55 deg or more | 62.5 deg | | fast |
 | Phase margin, OTA loop of wa_ota alone | 55 deg or more | 90.3 deg | | fast |
-| Start-up of wa_bias alone | 500 us or less | 18.8 us | | slow |
+| Start-up of wa_bias alone, from the start of a 20 us supply ramp until each bias current stays within 1% | 500 us or less | 18.8 us | | slow |
 | HD3 at 100 mV peak output (stretch) | -70 dBc or better | -91.5 dBc | -89.5 dBc | slow |
 | Model against transistors, gain at 10 kHz | 0.5 dB or less | 0.11 dB | | fast |
 
