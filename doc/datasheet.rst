@@ -7,8 +7,9 @@ about 1 nV/rtHz of input noise at 10 kHz, and drives the sampling input of a
 modulator differentially. It is meant to be duty-cycled. You raise EN, wait
 until the signal is at its settled gain, record the burst, and lower EN, after
 which the macro draws well under 1 uA. At the three corners of the sign-off,
-which CI runs, the signal is at its settled gain about 17 us after EN. At
-other ends of the supply and temperature range it takes longer.
+which CI runs, the signal is at its settled gain about 17 us after EN (wake
+bench, ``.ci/run``, extracted). At other ends of the supply and temperature
+range it takes longer.
 
 The loop connects directly across the bases of a grounded-emitter npn13G2
 pair. A delta-VBE replica loop sets the pair's current, so the gain is a ratio
