@@ -40,8 +40,8 @@ xfeedback_p output_cm sum_n 0 rsil w=2u l=1944.5u
 xfeedback_n output_cm sum_p 0 rsil w=2u l=1944.5u
 
 * Stand in for the OTA's input pair, 3000/4 um a side at 50 uA from a shared tail
-xpair_p fold sum_p tail 0 sg13_lv_nmos w=3000u l=4u ng=60 as=585p ad=570p ps=3123u pd=3023u
-xpair_n fold sum_n tail 0 sg13_lv_nmos w=3000u l=4u ng=60 as=585p ad=570p ps=3123u pd=3023u
+xpair_p fold sum_p tail 0 sg13_lv_nmos w=3000u l=4u ng=120 as=585p ad=570p ps=3145.6u pd=3045.6u
+xpair_n fold sum_n tail 0 sg13_lv_nmos w=3000u l=4u ng=120 as=585p ad=570p ps=3145.6u pd=3045.6u
 itail tail 0 100u
 vfold fold 0 dc {vdd - 0.3}
 

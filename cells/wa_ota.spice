@@ -27,8 +27,8 @@ xtail_diode tail_gate tail_gate vss vss sg13_lv_nmos w=5u l=16u ng=5 as=1.1p ad=
 xtail tail tail_gate vss vss sg13_lv_nmos w=40u l=16u ng=40 as=7.9p ad=7.6p ps=57.8u pd=55.2u $ 100 uA, W/L of 2.5 keeps the power-down leakage low and Vdsat under the 0.53 V tail
 
 * Build the first stage
-xinput_p fold_p inp tail vss sg13_lv_nmos w=3000u l=4u ng=60 as=585p ad=570p ps=3123u pd=3023u $ 50 uA in weak inversion for gm, 12000 um^2 for 1/f at 10 kHz
-xinput_n fold_n inn tail vss sg13_lv_nmos w=3000u l=4u ng=60 as=585p ad=570p ps=3123u pd=3023u $ 50 uA in weak inversion for gm, 12000 um^2 for 1/f at 10 kHz
+xinput_p fold_p inp tail vss sg13_lv_nmos w=3000u l=4u ng=120 as=585p ad=570p ps=3145.6u pd=3045.6u $ 50 uA in weak inversion for gm, 12000 um^2 for 1/f at 10 kHz
+xinput_n fold_n inn tail vss sg13_lv_nmos w=3000u l=4u ng=120 as=585p ad=570p ps=3145.6u pd=3045.6u $ 50 uA in weak inversion for gm, 12000 um^2 for 1/f at 10 kHz
 xtop_p fold_p top_gate vdd vdd sg13_lv_pmos w=240u l=12u ng=10 as=52.8p ad=45.6p ps=292.4u pd=243.8u $ 62.5 uA, Vdsat 0.25 V fits the 0.3 V drop, L for 1/f
 xtop_n fold_n top_gate vdd vdd sg13_lv_pmos w=240u l=12u ng=10 as=52.8p ad=45.6p ps=292.4u pd=243.8u $ 62.5 uA, Vdsat 0.25 V fits the 0.3 V drop, L for 1/f
 xcascode_p stage1_p cascode_gate fold_p vdd sg13_lv_pmos w=80u l=2u ng=4 as=21.2p ad=15.2p ps=122.1u pd=81.52u $ 12.5 uA fold current, wide for a low fold impedance

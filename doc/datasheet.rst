@@ -436,14 +436,14 @@ To place the macro:
      - 219,247 um2
      - 9,113 fF
    * - wa_ota
-     - 173,529 um2
-     - 7,761 fF
+     - 179,137 um2
+     - 8,346 fF
    * - wa_bias
      - 22,270 um2
      - 377 fF
    * - wakeamp, the whole macro extracted flat
      - 554,390 um2
-     - 20,321 fF
+     - 20,909 fF
 
 wa_core holds the pair and the replicas in one common-centroid array. It
 holds 3,688 npn13G2 emitters, which leaves 312 of the 4,000 per chip that the

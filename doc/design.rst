@@ -346,13 +346,15 @@ join them without a word.
 
    * - Devices
      - How they are matched
-   * - Input pair, 60 fingers of 50/4 um a side
-     - Four rows of 32 fingers. The 30 inner fingers of a row are in ABBA
+   * - Input pair, 120 fingers of 25/4 um a side
+     - Eight rows of 32 fingers. The 30 inner fingers of a row are in ABBA
        order, their drains alternating between fold_p and fold_n, and a dummy
-       finger tied to the tail ends each row. Rows 0 and 3 start with fold_p
-       and rows 1 and 2 with fold_n, so both sides' centroids lie at the
-       array's centre in both axes. inp is joined on top of each row and inn
-       below it, each taken out to its own side.
+       finger tied to the tail ends each row. Rows 0, 3, 4 and 7 start with
+       fold_p and rows 1, 2, 5 and 6 with fold_n, so both sides' centroids
+       lie at the array's centre in both axes. inp is joined on top of each
+       row and inn below it, each taken out to its own side. A substrate tap
+       bar runs between each two rows, out to the column's tap ring, so that
+       every part of the pair lies within the 20 um of rule LU.b.
    * - Top sources
      - One row of 26 fingers of 24/12 um on the axis, the drains of the two
        sides in ABBA order (p n n p p n n p p n), the replica's and the tail's
@@ -396,10 +398,10 @@ signoff/wa_ota.toml --only drc,lvs``, not committed).
      - Value
      - Run
    * - Area (wa_ota.area_um2)
-     - 173,529 um2
+     - 179,137 um2
      - ``.ci/run``, ``signoff run signoff/wa_ota.toml``
    * - Wiring capacitance (wa_ota.wiring_fF)
-     - 7,761 fF (extracted, capacitance only)
+     - 8,346 fF (extracted, capacitance only)
      - same run
    * - DRC errors in the kit's KLayout deck
      - 0
@@ -409,12 +411,12 @@ signoff/wa_ota.toml --only drc,lvs``, not committed).
      - same run
 
 The wiring on the nets of the two halves, read from
-``build/extracted/wa_ota.spice``, is 547 and 552 fF on fold_p and fold_n, 104
-and 96 fF on stage1_p and stage1_n, 125 and 117 fF on outp and outn and 1,751
-and 1,748 fF on inp and inn. miller_p carries 268 fF against 177 fF on
+``build/extracted/wa_ota.spice``, is 637 and 642 fF on fold_p and fold_n, 106
+and 98 fF on stage1_p and stage1_n, 142 and 133 fF on outp and outn and 2,024
+and 2,021 fF on inp and inn. miller_p carries 268 fF against 177 fF on
 miller_n, because the bias bank's lines run under the left capacitor, which is
 0.4% of the 25 pF. The extraction gives each of the 21 resistor bodies a
-floating node, which carries 489 fF in all.
+floating node, which carries 509 fF in all.
 
 ``signoff/wa_ota.toml`` signs off the drawn OTA alone, with its one row
 pm_ota_alone. Its bench ``benches/ota_stab.sp`` holds wa_ota only. R1 and R2
@@ -611,8 +613,8 @@ layer, because Magic would join the two silently. No tool routes a wire.
      - (500.3, 12.0) um
      - 30 um wide, nine vertical Metal4 lines
    * - wa_ota
-     - (530.3, 18.0) um
-     - 524.1 by 331.2 um
+     - (530.3, 7.3) um
+     - 524.1 by 341.8 um
    * - feedback network, above the OTA's left half
      - (543.9, 351.8) um
      - 172.5 by 152 um
@@ -629,7 +631,9 @@ the outputs on the right edge, opposite the inputs. The channel carries cp,
 cn, ib_ea, ib_ota, enable, disable, vdd, vss and the core's ea_out and pgate,
 which the top level joins. The OTA is placed so that its own channel of buses
 lies below the core's buses, and the bias cell so that its buses lie above
-them, so that no two stubs that enter the channel share a Metal3 track. en
+them, so that no two stubs that enter the channel share a Metal3 track. The
+OTA's input pair then reaches to 7.3 um above the bottom edge, under the
+TopMetal1 bars of the supply grid, which pass over its lower metals. en
 leaves the bias cell at its left end and runs up to the top edge. The input
 stubs are equal in length, and so are the output stubs and the Metal4 lines
 beyond the OTA that join each output to its sense input.
@@ -2221,7 +2225,7 @@ pass over each block.
   no row. ``make vss-grid`` computes the part of it that moves the gain from
   the drawn geometry, and CI fails when it grows.
 - The extraction leaves the area capacitance of each resistor body (620 fF
-  in the core, 489 fF in the OTA) on a floating node, which the sign-off holds
+  in the core, 509 fF in the OTA) on a floating node, which the sign-off holds
   with 1e15 ohm. The macro's operating point before a seed then fails at the
   slow corner, which is why the seeds of the levels with the drawn OTA start
   from zero.

@@ -563,3 +563,16 @@ Metal5 trunk, and RL's ends and R1's TopMetal1 lines tap the collector buses
 at points equally far from the collectors. The same command now gives
 0.013 dB (0.018 dB high-end), and ``make vss-grid`` fails CI beyond 0.1 mV or
 0.05 dB.
+
+The input pair's middle beyond the reach of a substrate tap
+-----------------------------------------------------------
+
+The input pair stood in four rows of 50 um fingers, tapped only by the middle
+column's ring and the bar above the pair. The middle of each row, within
+about 58 um of the axis, lay more than 20 um from any tap, against rule LU.b.
+The kit's KLayout deck passed it, because its form of the rule flags only a
+device with no part near a tap, so the sign-off's DRC showed nothing. The pair
+now stands in eight rows of 25 um fingers with a tap bar in each gap, the same
+W, L and number of drains a row. A KLayout measure of the built GDS, run
+outside the project and not committed, finds no part of the pair more than
+16 um from a tap. The OTA grew 10.7 um taller.

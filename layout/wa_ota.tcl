@@ -371,9 +371,10 @@ puts "drawing the NMOS tier"
 
 # Size the input pair's array and place its collectors beside it
 set pair_fingers 32
-set pair_pitch 52.5
+set pair_rows 8
+set pair_pitch 27.6
 set pair_l 4.0
-set pair_w 50.0
+set pair_w 25.0
 set half_span [expr {$pair_fingers * ($pair_l + 0.38) / 2.0}]
 set collector(tail) [expr {$half_span + 2.5}]
 set collector(fold) [expr {$half_span + 4.0}]
@@ -422,25 +423,33 @@ mos sg13_lv_nmos 22.98 [expr {$row_top - 0.5}] 0.5 0.5 {ib_ota vss tail_gate} [r
 mos sg13_lv_nmos 35.46 [expr {$row_top - 0.5}] 0.5 0.5 {sink_gate vss} {disable} up left metal4
 set row_top [expr {$row_top - 2.0 - 2.5}]
 
-# Tap the substrate across the column between these rows and the input pair
+# Tap the substrate across the column, out to its tap ring
+proc tap_bar {y1 y2} {
+    global tap_half
+    paint_box psd [expr {-$tap_half}] $y1 $tap_half $y2
+    paint_box metal1 [expr {-$tap_half}] $y1 $tap_half $y2
+    paint_box psc [expr {-$tap_half + 0.07}] [expr {$y1 + 0.07}] [expr {$tap_half - 0.07}] [expr {$y2 - 0.07}]
+}
+
+# Tap the substrate between these rows and the input pair
 set tap_half [expr {$collector(gate) + 3.0}]
-paint_box psd [expr {-$tap_half}] [expr {$row_top - 0.5}] $tap_half [expr {$row_top + 0.5}]
-paint_box metal1 [expr {-$tap_half}] [expr {$row_top - 0.5}] $tap_half [expr {$row_top + 0.5}]
-paint_box psc [expr {-$tap_half + 0.07}] [expr {$row_top - 0.43}] [expr {$tap_half - 0.07}] [expr {$row_top + 0.43}]
+tap_bar [expr {$row_top - 0.5}] [expr {$row_top + 0.5}]
 
 puts "drawing the input pair"
 
 # Build each row of the input pair, drains in ABBA order and a dummy finger at each end
-# Rows 0 and 3 give fold_p the odd drains, rows 1 and 2 the even ones, so the array is
-# common-centroid in both axes. inp is joined on top of each row and inn below it.
+# Rows 0, 3, 4 and 7 give fold_p the odd drains, rows 1, 2, 5 and 6 the even ones, so the array
+# is common-centroid in both axes. inp is joined on top of each row and inn below it. The rows
+# are 25 um high with a tap bar between each two, because rule LU.b wants every part of an
+# NMOS within 20 um of a substrate tap.
 set pair_cell [device_cell sg13_lv_nmos [list w $pair_w l $pair_l nf $pair_fingers topc 1 botc 1 viagate 0]]
-set pair_bottom [expr {$row_top - 1.5 - 3 * $pair_pitch - $pair_w - 0.85}]
+set pair_bottom [expr {$row_top - 1.5 - ($pair_rows - 1) * $pair_pitch - $pair_w - 0.85}]
 
-foreach row {0 1 2 3} {
+for {set row 0} {$row < $pair_rows} {incr row} {
     set y [expr {$pair_bottom + $row * $pair_pitch}]
     set top [expr {$y + $pair_w}]
     place $pair_cell 0.0 [expr {$y + $pair_w / 2.0}]
-    set swap [expr {$row == 1 || $row == 2}]
+    set swap [expr {$row % 4 == 1 || $row % 4 == 2}]
 
     # Name the strips and the fingers
     set nets {tail tail}
@@ -454,9 +463,9 @@ foreach row {0 1 2 3} {
     }
 
     # Strap the strips on Metal3 across the row, fold_p above the middle and fold_n below
-    foreach net {fold_p tail fold_n} offset {35.0 23.0 11.0} {
+    foreach net {fold_p tail fold_n} offset {17.5 11.0 4.5} {
         set y1 [expr {$y + $offset}]
-        set y2 [expr {$y1 + 4.0}]
+        set y2 [expr {$y1 + 3.0}]
         foreach strip $strips strip_net $nets {
             if {$strip_net eq $net} {
                 paint_vias via2 [expr {$strip - 0.15}] $y1 [expr {$strip + 0.15}] $y2
@@ -507,10 +516,16 @@ foreach row {0 1 2 3} {
         paint_box metal1 [expr {min($x - 0.3, [lindex $strips 1])}] [lindex $bar 0] [expr {max($x + 0.3, [lindex $strips end-1])}] [lindex $bar 1]
         paint_vias via1 [expr {$x - 0.3}] [lindex $bar 0] [expr {$x + 0.3}] [lindex $bar 1]
     }
+
+    # Tap the gap to the next row, midway between the two gate bars
+    if {$row < $pair_rows - 1} {
+        set middle [expr {$top + ($pair_pitch - $pair_w) / 2.0}]
+        tap_bar [expr {$middle - 0.15}] [expr {$middle + 0.15}]
+    }
 }
 
 # Raise the collectors on Metal2 at both sides of the array to their buses
-set pair_top [expr {$pair_bottom + 3 * $pair_pitch + $pair_w + 0.85}]
+set pair_top [expr {$pair_bottom + ($pair_rows - 1) * $pair_pitch + $pair_w + 0.85}]
 foreach net {tail fold_p inp tail fold_n inn} sign {-1 -1 -1 1 1 1} kind {tail fold gate tail fold gate} {
     set x [expr {$sign * $collector($kind)}]
     wire metal2 $net [expr {$x - 0.3}] [expr {$pair_bottom - 0.85}] [expr {$x + 0.3}] $pair_top

@@ -118,6 +118,7 @@ set core_right [expr {[lindex $core 0] + $core_x2}]
 set core_top [expr {[lindex $core 1] + $core_y2}]
 
 # Keep the OTA's channel below the core's port buses, so that no two stubs share a track
+# The OTA's input pair then reaches into the bottom margin, under the TopMetal1 bars.
 set core_buses [lindex [bus wa_core $core vss] 1]
 lassign [port_box wa_ota vdd] - - - ota_channel_top
 set channel_names {vss vdd pgate ib_ea enable disable ib_ota cp cn}

@@ -127,9 +127,9 @@ whole macro.
 
 | Cell | Area (CELL.area_um2) | Extracted wiring (CELL.wiring_fF) | Matching |
 |---|---|---|---|
-| wakeamp, the whole macro, 1,074.4 by 516.0 um | 554,385 um2 | 20,321 fF | the blocks' own, R1 and R2 interleaved ABBA between dummies, equal input and output routes |
+| wakeamp, the whole macro, 1,074.4 by 516.0 um | 554,385 um2 | 20,909 fF | the blocks' own, R1 and R2 interleaved ABBA between dummies, equal input and output routes |
 | wa_core | 219,247 um2 | 9,113 fF | pair, QA and QB in one common-centroid npn13G2 array, PA and PB interdigitated, error amplifier and base resistors ABBA |
-| wa_ota | 173,529 um2 | 7,761 fF | input pair ABBA in both axes with dummy fingers, sources, cascodes and sinks interdigitated, Miller capacitors and sense resistors mirrored and interleaved |
+| wa_ota | 179,137 um2 | 8,346 fF | input pair ABBA in both axes with dummy fingers, sources, cascodes and sinks interdigitated, Miller capacitors and sense resistors mirrored and interleaved |
 | wa_bias | 22,270 um2 | 377 fF | unit NMOS among the four wide units, PMOS mirror interdigitated, rppd between dummies |
 
 The core holds 3,688 npn13G2 emitters, which leaves 312 of the 4,000 that the
