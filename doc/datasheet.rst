@@ -123,17 +123,17 @@ no device, and were not run again on this layout.
    * - Gain at 10 kHz, referred to the loop EMF
      - 40.000 dB
      - 40.000 dB
-     - 40.125 dB
+     - 40.124 dB
      - ac bench, .ci/run, extracted
    * - Gain at 10 kHz of the whole macro extracted flat, top level included
-     - 39.992 dB
+     - 39.991 dB
      - 40.001 dB
-     - 40.138 dB
+     - 40.137 dB
      - macro_ac bench, .ci/run, extracted macro
    * - Gain over 20 mismatch samples (typical corner)
      - 39.70 dB
      -
-     - 40.13 dB
+     - 40.14 dB
      - ac bench, .ci/run, extracted
    * - Gain at 10 kHz, model
      - 39.98 dB
@@ -166,13 +166,13 @@ no device, and were not run again on this layout.
      - 0.367 uA
      - make record-power-down, extracted
    * - Gain error 1 ms after EN, 1 mV EMF
-     - 2.0e-6 %
-     - 2.4e-6 %
-     - 2.9e-6 %
+     - 1.9e-6 %
+     - 3.3e-6 %
+     - 3.3e-6 %
      - wake bench, .ci/run, extracted
    * - Output outside the band between zero and the settled signal after EN
      - 1.66 mV
-     - 1.80 mV
+     - 1.81 mV
      - 1.85 mV
      - wake bench, .ci/run, extracted
    * - Time from EN until the output is within 1 mV of its settled signal
@@ -182,13 +182,13 @@ no device, and were not run again on this layout.
      - wake bench, .ci/run, extracted
    * - Start-up, from the start of a 20 us supply ramp until the supply
        current stays within 1% of its settled value
-     - 14.7 us
+     - 14.2 us
      - 16.1 us
      - 16.6 us
      - startup bench, .ci/run, extracted
    * - HD3 at 100 mV peak output
      - -103.1 dBc
-     - -99.6 dBc
+     - -99.7 dBc
      - -91.5 dBc
      - wake bench, .ci/run, extracted
    * - HD3 at 100 mV peak into a switched-capacitor input
@@ -207,17 +207,17 @@ no device, and were not run again on this layout.
      - 65.1 mV
      - make record-offset, extracted
    * - Phase margin, OTA loop
-     - 88.2 deg
-     - 93.1 deg
-     - 97.0 deg
+     - 88.0 deg
+     - 92.9 deg
+     - 96.7 deg
      - stab_ota bench, .ci/run, extracted
    * - Phase margin, common-mode loop
-     - 69.1 deg
-     - 71.1 deg
-     - 74.3 deg
+     - 69.2 deg
+     - 71.2 deg
+     - 74.4 deg
      - stab_cmfb bench, .ci/run, extracted
    * - Phase margin, auto-bias loop
-     - 62.0 deg
+     - 61.9 deg
      - 66.0 deg
      - 70.3 deg
      - stab_bias bench, .ci/run, extracted
@@ -264,10 +264,10 @@ while the second stage is not yet linear. The switch opens slowly from about
 within 1 mV of its settled 100 mV signal 16.2 to 16.6 us after EN. At other
 ends of the supply and temperature range it takes longer, so leave more time
 before you record there. It leaves the band between zero and the settled
-signal by at most 1.66, 1.80 and 1.85 mV at the slow, typical and fast
+signal by at most 1.66, 1.81 and 1.85 mV at the slow, typical and fast
 corners, each time in a glitch about 8 ns after the EN edge (wake bench,
 ``.ci/run``, extracted). The output amplitude over the cycle
-ending 1 ms after EN is within 2.9e-6 % of its final value. The plots of the
+ending 1 ms after EN is within 3.3e-6 % of its final value. The plots of the
 wake transient were drawn from the same runs.
 
 Before the switch was added, the signal reached the second stage while it was

@@ -321,7 +321,7 @@ collectors' common mode, as the OTA's common-mode loop holds its outputs.
 pm_core is 66.0, 70.2 and 62.5 degrees at the typical, slow and fast corners
 (extracted core with the resistor bars lying across and the wiring widened,
 ``.ci/run`` on a clean clone), close to pm_bias in the whole macro (66.0, 70.3
-and 62.0 degrees in the same run).
+and 61.9 degrees in the same run).
 
 Layout of the OTA
 -----------------
@@ -437,14 +437,14 @@ between the drivers and the network, as in stab_ota. The bench is seeded from
      - pm_ota_alone
      - Crossover
    * - typical
-     - 98.2 deg
-     - 860 kHz
+     - 97.9 deg
+     - 850 kHz
    * - slow
-     - 110.0 deg
-     - 1,202 kHz
+     - 109.6 deg
+     - 1,184 kHz
    * - fast
-     - 90.3 deg
-     - 694 kHz
+     - 90.1 deg
+     - 688 kHz
 
 These come from the same run (extracted OTA, with the resized output stage). The planted fault
 ``sense_resistor_on_wrong_output`` takes the fourth sense resistor to sensep
@@ -713,8 +713,8 @@ summing node, where the estimate was 30 fF, 25 and 26 fF to the outputs,
 where it was 50 fF, 8 fF to each input, and 260 and 320 fF to cp and cn, most
 of it on R1's TopMetal1 lines (capacitance of each net in the flat netlist of
 the macro against the blocks' own, ``build/extracted`` after ``make
-extract``). gain_macro gives 40.001, 39.992 and 40.138 dB at the typical, slow
-and fast corners, against 40.000, 40.000 and 40.125 dB from ac with the
+extract``). gain_macro gives 40.001, 39.991 and 40.137 dB at the typical, slow
+and fast corners, against 40.000, 40.000 and 40.124 dB from ac with the
 schematic top level (``.ci/run``).
 
 The whole macro's own configuration
@@ -842,13 +842,15 @@ Schematic against extracted blocks
 ----------------------------------
 
 The table gives each row's worst figure over the typical, slow and fast
-corners twice. The extracted column comes from ``.ci/run`` on a clean clone,
-where every row simulates the extracted wa_core, wa_ota and wa_bias. The
-schematic column comes from ``signoff sim`` with ``--schematic`` on the same
-sources, with every bench of ``signoff/wakeamp.toml`` and 20 samples, and with
-the one bench of each block's own configuration. The gain_mismatch samples
-differ more than the other rows, because the extracted netlists hold their
-devices in another order, so each fixed seed draws other mismatch values.
+corners twice. Both columns come from sources older than the present layout,
+before wa_ota's input pair was drawn in eight tapped rows. The extracted
+column comes from a ``.ci/run`` on a clean clone, where every row simulates
+the extracted wa_core, wa_ota and wa_bias. The schematic column comes from
+``signoff sim`` with ``--schematic`` on the same sources, with every bench of
+``signoff/wakeamp.toml`` and 20 samples, and with the one bench of each
+block's own configuration. The gain_mismatch samples differ more than the
+other rows, because the extracted netlists hold their devices in another
+order, so each fixed seed draws other mismatch values.
 
 .. list-table::
    :header-rows: 1
@@ -1016,9 +1018,9 @@ within 1 mV of the settled waveform.
      - 0.78 mV
      - 0.06 mV
    * - spike_mv, ``.ci/run``
-     - 1.76 mV
-     - 1.61 mV
-     - 1.80 mV
+     - 1.81 mV
+     - 1.66 mV
+     - 1.85 mV
    * - spike_departure_mv, before
      - 57.4 mV
      - 81.8 mV
@@ -1059,7 +1061,7 @@ above with the EMF started at 0, 45, 90 and 135 degrees, the same netlists,
 and the extracted core before and after the change. The ``.ci/run`` rows come
 from the wake bench with every block extracted and the OTA's resized output
 stage. There the largest excursion lies about 8 ns after the EN edge, a
-glitch of 1.6 to 1.8 mV that comes before the mute could act, and none
+glitch of 1.7 to 1.8 mV that comes before the mute could act, and none
 follows.
 
 What the mute costs
@@ -1165,13 +1167,15 @@ long after EN has driven both nodes.
 one's log when all have ended. The configuration of the macro's rows runs at
 the normal priority and the other four at a lower one, so that they fill the
 cores that its long runs leave idle. On a clean clone with eight cores and an
-empty HOME, ``.ci/run`` took 17 min 8 s in all and 88 min of CPU time, of
-which the tests took 124 s after the blocks and the whole macro were
-extracted side by side. The macro's rows took 528 s and its four planted
-faults 169 s, and the drawn macro's DRC, extraction and LVS took 405 to 418 s
-each at the lower priority. Before the whole macro was drawn, ``.ci/run``
-took 9 min 51 s and 46 min of CPU time. A machine with two cores therefore
-needs at least 44 minutes.
+empty HOME, ``.ci/run`` took 17 min 34 s in all and 98 min of CPU time, and
+pytest counted 81 s for the tests after the blocks and the whole macro were
+extracted side by side. The macro's rows took 630 s and its four planted
+faults 178 s, and the drawn macro's DRC, extraction and LVS took 446 to 475 s
+each at the lower priority. A machine with two cores therefore needs at least
+49 minutes. An earlier ``.ci/run``, on the sources before wa_ota's input pair
+was drawn in eight tapped rows, took 17 min 8 s and 88 min of CPU time.
+Before the whole macro was drawn, ``.ci/run`` took 9 min 51 s and 46 min of
+CPU time, and the records below were run on its sources.
 
 Crossings outside the corners
 -----------------------------
@@ -1433,12 +1437,12 @@ Model against transistors
 
 The figures below come from ``make record-model``, which writes
 ``doc/records/model_parameters.csv``, ``model_figures.csv``,
-``hd3_model.csv``, ``noise_model.csv`` and ``noise_budget_model.csv``, on
-the sources of the ``.ci/run`` above with every block extracted. The
-transistor gain, noise and HD3 come from the ac, noise and wake benches of
-that ``.ci/run``. The model's wake-up includes the collector mute's release,
-which the model times in its core deck. Before the mute, the model gave 4.2,
-5.4 and 3.8 us (an earlier ``make record-model``).
+``hd3_model.csv``, ``noise_model.csv`` and ``noise_budget_model.csv``, on the
+sources of the ``.ci/run`` above that took 9 min 51 s, with every block
+extracted. The transistor gain, noise and HD3 come from the ac, noise and wake
+benches of that ``.ci/run``. The model's wake-up includes the collector mute's
+release, which the model times in its core deck. Before the mute, the model
+gave 4.2, 5.4 and 3.8 us (an earlier ``make record-model``).
 
 .. list-table::
    :header-rows: 1
@@ -1652,8 +1656,8 @@ record's header. The whole record took about 20 minutes with two jobs (8 to
 sizes before the resize and with the ac bench's gain. The "before" column was
 made on a scratch copy of the sources with wa_core extracted and wa_ota and
 wa_bias schematic. The "after" columns come from ``make record-hd3-sampled``
-on the three extracted blocks with the collector mute, and from ``.ci/run``
-for the ac bench.
+on the three extracted blocks with the collector mute, and from the
+``.ci/run`` on the same sources for the ac bench.
 
 .. list-table::
    :header-rows: 1
@@ -1734,7 +1738,7 @@ a condition or the name of a block's netlist is missing, or when the runs
 simulated different netlists. ``make record-hd3``, ``make record-hd3-sampled``
 and ``make record-model`` are described above. Every record below was run on
 the three extracted blocks, with the collector mute and the resized output
-stage, on the sources of the ``.ci/run`` above.
+stage, on the sources of the ``.ci/run`` above that took 9 min 51 s.
 
 .. list-table::
    :header-rows: 1

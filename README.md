@@ -48,30 +48,30 @@ the minimum, typical and maximum of each figure and the main curves.
 | Gain at 10 kHz, typical | 39.5 to 40.5 dB | 40.00 dB | 39.98 dB | typical |
 | Gain at 10 kHz, every corner | 38.5 to 41.5 dB | 40.00 to 40.12 dB | 39.98 to 40.08 dB | slow, fast |
 | Gain at 10 kHz, whole macro extracted flat | 38.5 to 41.5 dB | 39.99 to 40.14 dB | | slow, fast |
-| Gain over 20 mismatch samples | 39.5 to 40.5 dB | 39.70 to 40.13 dB | | typical |
+| Gain over 20 mismatch samples | 39.5 to 40.5 dB | 39.70 to 40.14 dB | | typical |
 | Spread of gain from typical | 1 dB or less | 0.12 dB | 0.10 dB | |
 | Response from 300 Hz to 50 kHz | 3 dB or less | 0.21 dB | | slow |
 | Input noise at 10 kHz | 1.5 nV/rtHz or less | 1.08 nV/rtHz | 1.09 nV/rtHz | fast |
 | Power when enabled | 3.2 mW or less | 2.50 mW | | typical |
 | Power-down current | 2 uA or less | 0.37 uA | | fast |
-| Wake-up error 1 ms after EN | 1% or less | 2.9e-6 % | within 1% after 21.6 us | slow |
+| Wake-up error 1 ms after EN | 1% or less | 3.3e-6 % | within 1% after 21.6 us | typical |
 | Start-up, from the start of a 20 us supply ramp until the supply current stays within 1% | 500 us or less | 16.6 us | | slow |
 | Transient gain, 1 mV EMF | 39.5 to 40.5 dB (typical) | 40.01 dB | | typical |
-| Phase margin, OTA loop | 55 deg or more | 88.2 deg | | fast |
-| Phase margin, CMFB loop | 55 deg or more | 69.1 deg | | slow |
-| Phase margin, auto-bias loop | 55 deg or more | 62.0 deg | | fast |
+| Phase margin, OTA loop | 55 deg or more | 88.0 deg | | fast |
+| Phase margin, CMFB loop | 55 deg or more | 69.2 deg | | slow |
+| Phase margin, auto-bias loop | 55 deg or more | 61.9 deg | | fast |
 | Phase margin, auto-bias loop of wa_core alone | 55 deg or more | 62.5 deg | | fast |
-| Phase margin, OTA loop of wa_ota alone | 55 deg or more | 90.3 deg | | fast |
+| Phase margin, OTA loop of wa_ota alone | 55 deg or more | 90.1 deg | | fast |
 | Start-up of wa_bias alone, from the start of a 20 us supply ramp until each bias current stays within 1% | 500 us or less | 18.8 us | | slow |
 | HD3 at 100 mV peak output (stretch) | -70 dBc or better | -91.5 dBc | -89.5 dBc | slow |
 | Model against transistors, gain at 10 kHz | 0.5 dB or less | 0.11 dB | | fast |
 
-The worst of the 20 mismatch samples is sample 11 at 39.697 dB, 0.197 dB
+The worst of the 20 mismatch samples is sample 11 at 39.702 dB, 0.202 dB
 inside the row. The spread is set by QA's area mismatch, and `doc/design.rst`
 explains why it could not be cut within the kit's limit on npn13G2 emitters.
 
 When EN rises with a 1 mV EMF present, the output leaves the band between zero
-and its settled signal by at most 1.80, 1.66 and 1.85 mV at the typical, slow
+and its settled signal by at most 1.81, 1.66 and 1.85 mV at the typical, slow
 and fast corners, each a glitch about 8 ns after the EN edge, and it is within
 1 mV of its settled signal 16.2 to 16.6 us after EN (wake bench). Before the
 collector switch the same figure was 31.6, 81.8 and 16.2 mV, a spike 1.5 to
@@ -100,8 +100,8 @@ wa_bias, so the specification's logic checks (a reset test in Icarus, the
 OpenROAD flow and a planted logic fault) have nothing to judge, and none is
 built.
 
-On eight cores `.ci/run` took 17 min 8 s on a clean clone with an empty HOME,
-and 88 min of CPU time, so a machine with two cores needs at least 44 minutes.
+On eight cores `.ci/run` took 17 min 34 s on a clean clone with an empty HOME,
+and 98 min of CPU time, so a machine with two cores needs at least 49 minutes.
 `make signoff` runs the five configurations side by side.
 
 The sign-off extracts capacitance only. `make vss-grid` computes the
