@@ -55,23 +55,25 @@ proc reach {net x1 x2} {
     if {$x2 > $bus_right($net)} {set bus_right($net) $x2}
 }
 
+# Paint a contacted strip of substrate or well tap
+proc tap_strip {kind x1 y1 x2 y2} {
+    set diffusion [expr {$kind eq "n" ? "nsd" : "psd"}]
+    set contact [expr {$kind eq "n" ? "nsc" : "psc"}]
+    paint_box $diffusion $x1 $y1 $x2 $y2
+    paint_box metal1 $x1 $y1 $x2 $y2
+    paint_box $contact [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
+}
+
 # Ring a region with 1 um wide substrate or well taps
 proc tap_ring {kind x1 y1 x2 y2} {
     if {$kind eq "n"} {
         paint_box nwell [expr {$x1 - 1.0}] [expr {$y1 - 1.0}] [expr {$x2 + 1.0}] [expr {$y2 + 1.0}]
-        set diffusion nsd
-        set contact nsc
-    } else {
-        set diffusion psd
-        set contact psc
     }
     foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + 1.0}] \
             $x1 [expr {$y2 - 1.0}] $x2 $y2 \
             $x1 $y1 [expr {$x1 + 1.0}] $y2 \
             [expr {$x2 - 1.0}] $y1 $x2 $y2] {
-        paint_box $diffusion $a $b $c $d
-        paint_box metal1 $a $b $c $d
-        paint_box $contact [expr {$a + 0.07}] [expr {$b + 0.07}] [expr {$c - 0.07}] [expr {$d - 0.07}]
+        tap_strip $kind $a $b $c $d
     }
 }
 

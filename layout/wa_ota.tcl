@@ -423,17 +423,9 @@ mos sg13_lv_nmos 22.98 [expr {$row_top - 0.5}] 0.5 0.5 {ib_ota vss tail_gate} [r
 mos sg13_lv_nmos 35.46 [expr {$row_top - 0.5}] 0.5 0.5 {sink_gate vss} {disable} up left metal4
 set row_top [expr {$row_top - 2.0 - 2.5}]
 
-# Tap the substrate across the column, out to its tap ring
-proc tap_bar {y1 y2} {
-    global tap_half
-    paint_box psd [expr {-$tap_half}] $y1 $tap_half $y2
-    paint_box metal1 [expr {-$tap_half}] $y1 $tap_half $y2
-    paint_box psc [expr {-$tap_half + 0.07}] [expr {$y1 + 0.07}] [expr {$tap_half - 0.07}] [expr {$y2 - 0.07}]
-}
-
-# Tap the substrate between these rows and the input pair
+# Tap the substrate across the column between these rows and the input pair, out to its tap ring
 set tap_half [expr {$collector(gate) + 3.0}]
-tap_bar [expr {$row_top - 0.5}] [expr {$row_top + 0.5}]
+tap_strip p [expr {-$tap_half}] [expr {$row_top - 0.5}] $tap_half [expr {$row_top + 0.5}]
 
 puts "drawing the input pair"
 
@@ -520,7 +512,7 @@ for {set row 0} {$row < $pair_rows} {incr row} {
     # Tap the gap to the next row, midway between the two gate bars
     if {$row < $pair_rows - 1} {
         set middle [expr {$top + ($pair_pitch - $pair_w) / 2.0}]
-        tap_bar [expr {$middle - 0.15}] [expr {$middle + 0.15}]
+        tap_strip p [expr {-$tap_half}] [expr {$middle - 0.15}] $tap_half [expr {$middle + 0.15}]
     }
 }
 
