@@ -1167,10 +1167,10 @@ long after EN has driven both nodes.
 one's log when all have ended. The configuration of the macro's rows runs at
 the normal priority and the other four at a lower one, so that they fill the
 cores that its long runs leave idle. On a clean clone with eight cores and an
-empty HOME, ``.ci/run`` took 17 min 34 s in all and 98 min of CPU time, and
-pytest counted 81 s for the tests after the blocks and the whole macro were
-extracted side by side. The macro's rows took 630 s and its four planted
-faults 178 s, and the drawn macro's DRC, extraction and LVS took 446 to 475 s
+empty HOME, ``.ci/run`` took 17 min 53 s in all and 98 min of CPU time, and
+pytest counted 65 s for the tests after the blocks and the whole macro were
+extracted side by side. The macro's rows took 653 s and its four planted
+faults 220 s, and the drawn macro's DRC, extraction and LVS took 385 to 443 s
 each at the lower priority. A machine with two cores therefore needs at least
 49 minutes. An earlier ``.ci/run``, on the sources before wa_ota's input pair
 was drawn in eight tapped rows, took 17 min 8 s and 88 min of CPU time.

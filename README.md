@@ -100,7 +100,7 @@ wa_bias, so the specification's logic checks (a reset test in Icarus, the
 OpenROAD flow and a planted logic fault) have nothing to judge, and none is
 built.
 
-On eight cores `.ci/run` took 17 min 34 s on a clean clone with an empty HOME,
+On eight cores `.ci/run` took 17 min 53 s on a clean clone with an empty HOME,
 and 98 min of CPU time, so a machine with two cores needs at least 49 minutes.
 `make signoff` runs the five configurations side by side.
 
